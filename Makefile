@@ -7,15 +7,17 @@ LEAVES := bias_ref ota input_switch strongarm ladder_switch
 GENERATED := gain_network ladder_array
 NETLISTS := $(addprefix $(BUILD)/,$(addsuffix .spice,$(LEAVES) $(GENERATED)))
 
-.PHONY: all netlists generated logic test signoff clean
+.PHONY: all netlists generated regenerate logic test check signoff clean
 
-all: netlists logic
+all: netlists logic generated
 
 netlists: $(NETLISTS)
 
-generated: $(addprefix cells/generated/,$(addsuffix .sch,$(GENERATED)))
+# the committed cells/generated must equal what the allocation writes now
+generated:
+	$(PYTHON) scripts/allocate.py --out build/generated
 
-cells/generated/gain_network.sch cells/generated/ladder_array.sch &: scripts/allocate.py
+regenerate:
 	$(PYTHON) scripts/allocate.py --out cells/generated
 
 # xschem needs a writable home of its own
@@ -31,10 +33,23 @@ $(BUILD)/%.spice: cells/generated/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(BUILD) $<
 	test -s $@
 
+logic: $(BUILD)/sar_logic.spice
+
+$(BUILD)/sar_logic.json: rtl/sar_logic.sv scripts/synth_logic.tcl
+	@mkdir -p $(BUILD)
+	TMPDIR=/tmp yosys -q -c scripts/synth_logic.tcl
+
+$(BUILD)/sar_logic.spice: $(BUILD)/sar_logic.json scripts/logic_netlist.py
+	$(PYTHON) scripts/logic_netlist.py $< -o $@
+
 test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	signoff run signoff/snapina.toml
+
+check: all
+	$(PYTHON) -m pytest -q tests
 	signoff run signoff/snapina.toml
 
 clean:

@@ -1,0 +1,38 @@
+* snapina gain over +-30 mV at the calibrated code
+.include $ROOT/cells/trim_dac.spice
+.include $ROOT/cells/snapina.spice
+.include $ROOT/benches/amp_fixture.spice
+.csparam vhi={vdd}
+
+.control
+set num_threads=1
+set numdgt=10
+
+* trim search in calibration mode, as the logic does it
+alter vb7 dc = 0
+foreach bit vb7 vb6 vb5 vb4 vb3 vb2 vb1 vb0
+  alter $bit dc = $&vhi
+  op
+  if v(out) < v(vref)
+    alter $bit dc = 0
+  end
+end
+op
+let code = 128*(v(trim7) > 0.5*vhi) + 64*(v(trim6) > 0.5*vhi) + 32*(v(trim5) > 0.5*vhi) + 16*(v(trim4) > 0.5*vhi) + 8*(v(trim3) > 0.5*vhi) + 4*(v(trim2) > 0.5*vhi) + 2*(v(trim1) > 0.5*vhi) + (v(trim0) > 0.5*vhi)
+print code
+
+* amplify mode, two common modes, 15 mV segments
+alter vcal dc = 0
+foreach level 0 0.3
+  alter vcommon dc = $level
+  dc vdiff -0.03 0.03 0.015
+  let swing = v(out) - v(vref)
+  let segment = 0
+  repeat 4
+    let gain_vv = (swing[segment+1] - swing[segment]) / 0.015
+    print gain_vv
+    let segment = segment + 1
+  end
+end
+.endc
+.end

@@ -1,0 +1,19 @@
+* snapina input-referred noise density at 1 kHz, amplify mode
+.include $ROOT/cells/trim_dac.spice
+.include $ROOT/cells/snapina.spice
+.include $ROOT/benches/amp_fixture.spice
+.csparam vhi={vdd}
+
+.control
+set num_threads=1
+set numdgt=10
+
+alter vcal dc = 0
+noise v(out) vdiff lin 1 1000 1000
+setplot noise1
+let en_nv = 1e9*inoise_spectrum[0]
+print en_nv
+let out_nv = 1e9*onoise_spectrum[0]
+print out_nv
+.endc
+.end

@@ -1,0 +1,29 @@
+* snapina raw input offset at mid-code and trim range
+.include $ROOT/cells/trim_dac.spice
+.include $ROOT/cells/snapina.spice
+.include $ROOT/benches/amp_fixture.spice
+.csparam vhi={vdd}
+
+.control
+set num_threads=1
+set numdgt=10
+
+* calibration mode, both arms on inn at 0 V
+op
+let offset_raw_uv = 1e6*(v(out) - v(vref))/21
+print offset_raw_uv
+let mid = v(out)
+
+* trim range at the end codes, input-referred
+alter vb7 dc = 0
+op
+let trim_up_uv = 1e6*(v(out) - mid)/21
+print trim_up_uv
+foreach bit vb7 vb6 vb5 vb4 vb3 vb2 vb1 vb0
+  alter $bit dc = $&vhi
+end
+op
+let trim_down_uv = 1e6*(mid - v(out))/21
+print trim_down_uv
+.endc
+.end

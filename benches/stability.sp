@@ -1,0 +1,98 @@
+* snapina loop gain and phase margin into 20 pF by Tian's probe
+.include $ROOT/cells/trim_dac.spice
+* supplies and references
+vsupply vdd 0 {vdd}
+vreference vref_source 0 0.9
+rreference vref_source vref 100
+
+* shunt: inn at the common mode, inp above it by vdiff
+vcommon common 0 0
+vdiff inp_source common 0
+rinp inp_source inp 10
+rinn common inn 10
+
+* digital controls through 1k
+venable en_source 0 {vdd}
+renable en_source en 1k
+vcal cal_source 0 {vdd}
+rcal cal_source cal 1k
+vb7 b7 0 {vdd}
+vb6 b6 0 0
+vb5 b5 0 0
+vb4 b4 0 0
+vb3 b3 0 0
+vb2 b2 0 0
+vb1 b1 0 0
+vb0 b0 0 0
+rb7 b7 trim7 1k
+rb6 b6 trim6 1k
+rb5 b5 trim5 1k
+rb4 b4 trim4 1k
+rb3 b3 trim3 1k
+rb2 b2 trim2 1k
+rb1 b1 trim1 1k
+rb0 b0 trim0 1k
+
+* amplifier built from its blocks, loop broken at the OTA output
+xbias vdd 0 en vbp vbn ready bias_ref
+xswitch vdd 0 cal inp inn armp armn nodep noden trackp trackn input_switch
+xnetwork armp armn nodep noden trackp trackn vref out 0 gain_network
+xota vdd 0 en nodep noden vmid vtrim vbp vbn ota_out ota
+xdac vdd 0 vref trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vtrim vmid trim_dac
+
+* Tian probe
+vprobe ota_out out dc 0 ac 0
+iprobe 0 out dc 0 ac 0
+
+* output load: ADC sampling capacitor and the idle latch
+cload out 0 20p
+vlatch latch_clk 0 0
+xlatch vdd 0 latch_clk out vref cmp strongarm
+
+.csparam vhi={vdd}
+
+.control
+set num_threads=1
+set numdgt=10
+
+* trim search in calibration mode, as the logic does it
+alter vb7 dc = 0
+foreach bit vb7 vb6 vb5 vb4 vb3 vb2 vb1 vb0
+  alter $bit dc = $&vhi
+  op
+  if v(out) < v(vref)
+    alter $bit dc = 0
+  end
+end
+op
+let code = 128*(v(trim7) > 0.5*vhi) + 64*(v(trim6) > 0.5*vhi) + 32*(v(trim5) > 0.5*vhi) + 16*(v(trim4) > 0.5*vhi) + 8*(v(trim3) > 0.5*vhi) + 4*(v(trim2) > 0.5*vhi) + 2*(v(trim1) > 0.5*vhi) + (v(trim0) > 0.5*vhi)
+print code
+
+* amplify mode at out near 0.3, 0.9 and 1.5 V
+alter vcal dc = 0
+foreach level -0.03 0 0.03
+  alter vdiff dc = $level
+  op
+  let out_v = v(out)
+  print out_v
+  alter vprobe ac = 1
+  alter iprobe ac = 0
+  ac dec 20 10 100e6
+  set injection = $curplot
+  alter vprobe ac = 0
+  alter iprobe ac = 1
+  ac dec 20 10 100e6
+  let voltage_loop = -{$injection}.ota_out/{$injection}.out
+  let current_loop = i(vprobe)/(i(vprobe) + 1)
+  let loop = (voltage_loop*current_loop - 1)/(voltage_loop + current_loop + 2)
+  let loop_db = db(loop)
+  let loop_deg = 180*cph(loop)/pi
+  meas ac dc_gain_db find loop_db at=10
+  meas ac crossover when loop_db=0
+  meas ac phase_at_crossover find loop_deg at=crossover
+  let pm_deg = 180 + phase_at_crossover
+  let crossover_khz = crossover/1000
+  print dc_gain_db crossover_khz pm_deg
+end
+.endc
+.end

@@ -1,0 +1,70 @@
+* snapina bias start-up: enable step on a settled supply, and a supply ramp with en already high
+.include $ROOT/cells/trim_dac.spice
+.include $ROOT/cells/snapina.spice
+.include $ROOT/build/netlist/sar_logic.spice
+.param ramp=100u
+
+* case a: supply settled, en steps at 300 us
+vsupply_a vdd_a 0 {vdd}
+vreference_a vref_source_a 0 0.9
+rreference_a vref_source_a vref_a 100
+rinp_a 0 inp_a 10
+rinn_a 0 inn_a 10
+venable_a en_source_a 0 pwl(0 0 300u 0 300.01u {vdd})
+renable_a en_source_a en_a 1k
+rclock_a 0 clk_a 1k
+xcase_a vdd_a 0 inp_a inn_a vref_a en_a clk_a out_a done_a snapina
+cload_a out_a 0 20p
+
+* case b: supply ramps from zero with en tied to it
+vsupply_b vdd_b 0 pwl(0 0 {ramp} {vdd})
+vreference_b vref_source_b 0 0.9
+rreference_b vref_source_b vref_b 100
+rinp_b 0 inp_b 10
+rinn_b 0 inn_b 10
+renable_b vdd_b en_b 1k
+rclock_b 0 clk_b 1k
+xcase_b vdd_b 0 inp_b inn_b vref_b en_b clk_b out_b done_b snapina
+cload_b out_b 0 20p
+
+.control
+set num_threads=1
+set numdgt=10
+save i(vsupply_a) i(vsupply_b) v(vdd_b) v(en_a) v(xcase_b.ready) v(done_b) v(xcase_b.cal) v(xcase_b.trim7) v(xcase_b.trim6) v(xcase_b.trim0)
+tran 0.2u 600u 0 1u
+
+* enable step
+meas tran en_rise when v(en_a)=0.8 rise=1
+meas tran supply_final_a avg i(vsupply_a) from=550u to=600u
+let threshold_a = 0.9*supply_final_a
+meas tran bias_up_a when i(vsupply_a)=$&threshold_a fall=last
+let start_en_us = 1e6*(bias_up_a - en_rise)
+print start_en_us
+
+* supply ramp: start counted from the end of the ramp
+meas tran ready_rise when v(xcase_b.ready)=0.8 rise=1
+meas tran ready_trip_v find v(vdd_b) at=ready_rise
+meas tran supply_final_b avg i(vsupply_b) from=550u to=600u
+let threshold_b = 0.9*supply_final_b
+meas tran bias_up_b when i(vsupply_b)=$&threshold_b fall=last
+let start_ramp_us = 1e6*(bias_up_b - 100e-6)
+if start_ramp_us < 0
+  let start_ramp_us = 0
+end
+print ready_trip_v start_ramp_us
+
+* the logic must sit in its reset state: trim 1000_0000, cal high, done low
+let last = length(v(done_b)) - 1
+let reset_held = (v(xcase_b.trim7)[last] > 0.9) * (v(xcase_b.trim6)[last] < 0.5) * (v(xcase_b.trim0)[last] < 0.5) * (v(xcase_b.cal)[last] > 0.9) * (v(done_b)[last] < 0.5)
+print reset_held
+let start_us = start_en_us
+if start_ramp_us > start_us
+  let start_us = start_ramp_us
+end
+if reset_held < 1
+  echo "startup: logic left its reset state with the clock held low"
+  let start_us = 1e4
+end
+print start_us
+.endc
+.end

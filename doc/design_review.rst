@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and again for the cases below marked R. Each finding that held is listed with the run or test that covers it. Runs named "crossing" are planned block runs at the corners that the specification's ranges allow beyond the three sign-off corners. They are not part of CI and have not been run yet, so they stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - O1, L2
+     - At mid-code a sample with 8 mV of raw offset adds 168 mV to ``out``, so the +30 mV point of the gain sweep clips at 1.62 V and the segment gain reads about 16.8 V/V.
+     - serious
+     - ``gain``, ``cmrr`` and ``stability`` first run the same MSB-first search that the logic runs, in calibration mode, and measure at the code that it finds.
+     - ``gain_mismatch`` (30 samples); ``gain`` on the sample with the largest raw offset
+   * - O2
+     - A trim pair with its own tail holds 8 mV of trim with a gm that follows the main tail, so the calibrated offset moves 240 uV from 0.03 to 0.33 V of OTA input at slow_cold (62 dB).
+     - serious
+     - The trim tail mirrors the main tail, the input pair keeps at least 150 mV on its tail at 0.33 V at slow_cold, and ``cmrr`` runs at the calibrated code.
+     - ``cmrr``, ``cmrr_mismatch``; crossing run of ``cmrr`` at slow_cold (planned)
+   * - O3
+     - With ``vtrim`` on the non-inverting trim gate a higher code raises ``out``, every trial bit is kept and the code ends at 255.
+     - minor
+     - ``vtrim`` drives ``trimn``, whose drain joins the inverting input's, so a higher code lowers ``out``.
+     - ``top`` (a wrong sign ends at a rail code and misses ``offset_calibrated``)
+   * - L1
+     - At 85 C, 1.62 V and ``out`` = 1.5 V the output PMOS has 120 mV of Vsd and the loop gain falls by about 13 dB, giving 0.6 % gain error in the top segment.
+     - serious
+     - Open-loop gain of at least 86 dB is required there, which is met by first-stage gain rather than by the output device.
+     - ``stability`` prints the loop gain at ``out`` = 1.5 V; crossing run of ``gain`` and ``stability`` at ff, 1.62 V, 85 C (planned)
+   * - L3
+     - ``done`` on the edge where cal falls hands the ADC an ``out`` that is still slewing 0.5 V with a 17 us time constant.
+     - serious
+     - ``done`` rises one clock cycle (7 time constants) after cal falls. The worst calibration time is 19 cycles, 2.375 ms.
+     - ``top`` reads ``out`` at the rising edge of ``done`` with +25 mV applied
+   * - L4
+     - With ``en`` tied high through the supply ramp the logic powers up in an unknown state.
+     - serious
+     - ``bias_ref`` gives ``ready``, and the logic is reset asynchronously while ``en`` or ``ready`` is low, with a synchronised release.
+     - ``startup`` (ramp with ``en`` high, reset state checked with the clock held low)
+   * - L5
+     - A smooth model comparator hands the logic a level between the rails, which reads as X.
+     - minor
+     - The model's comparator regenerates to a rail within 1 us while ``latch_clk`` is high.
+     - logic bench around the model (not built yet)
+   * - B1
+     - Gain error summed to 1.16 % with the older fixed-width resistor model.
+     - rejected
+     - The simulated model has a body law of 2.06 %·um and no voltage coefficient. The voltage coefficient is carried as its own 0.1 % line, for a total of 0.71 %.
+     - ``gain_mismatch``
+   * - B2
+     - CMRR of 65 dB at 3 sigma of arm mismatch.
+     - rejected
+     - On the simulated model the 3 sigma arm mismatch is 0.50 %, which is 72.5 dB.
+     - ``cmrr_mismatch``
+   * - B3
+     - The resistor area and the current drawn from ``vref`` were stated wrongly.
+     - minor
+     - The allocation keeps the ladder and gain network under one 10,000 um² budget, and the ``vref`` current is 1.3 uA at mid-code and 3.5 uA at most.
+     - ``ladder_dnl_mismatch``; the allocation report of sigma(INL) and sigma(DNL)
+   * - B4
+     - The first bench plan took 34 minutes of CI on 8 cores.
+     - serious
+     - DC benches are held to 10 s a run, AC and noise to 30 s, ``top`` to 8 minutes a corner.
+     - bench times printed by every whole run
+   * - B5
+     - The supply budget left out the ``vref`` current.
+     - minor
+     - The supply row counts ``vdd`` alone, and the ``vref`` current is reported beside it.
+     - ``top`` (``idd_ua``), ``ladder`` (``iref_ua``)
+   * - S1
+     - The ladder switches run from ``vref`` and the regular PMOS threshold exceeds 0.9 V at slow_cold.
+     - serious
+     - The ladder switches are lvt devices with equal NMOS and PMOS on-resistance.
+     - ``ladder`` at slow_cold
+   * - R1
+     - With ``en`` tied high and a 10 ms ramp at slow_cold, ``ready`` rises near 1.05 V while the OTA needs 1.29 V, so the first bits are decided on a starved OTA and a code near full scale is kept.
+     - serious
+     - ``ready`` also waits for a supply detector whose trip lies between the OTA's lowest working supply and 1.62 V at every corner.
+     - ``startup`` prints the trip supply; the 10 ms ramp with the offset checked after ``done`` is listed in ``signoff/pending`` until it runs
+   * - R2
+     - The gain, CMRR and ladder rows call for the extracted resistor network, but the benches run on schematics, where 600 ohm of routing in one arm would go unseen (65.6 dB).
+     - serious
+     - The benches instantiate ``gain_network`` and ``ladder_array`` as cells, so the extracted netlists replace the schematics once the core is drawn. Until then the rows stand in ``signoff/pending`` as schematic figures.
+     - ``gain``, ``cmrr``, ``ladder`` with the extracted core (not drawn yet)

@@ -1,0 +1,1 @@
+"""Measurements behind the snapina benches: ladder DNL, DC CMRR and residual offset."""

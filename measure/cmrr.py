@@ -1,0 +1,56 @@
+import argparse
+import math
+import sys
+
+from .runlog import MeasureError, read_columns, run_dir
+
+
+def differential_gain(out_minus, out_plus, step):
+    gains = [(plus - minus) / (2 * step) for minus, plus in zip(out_minus, out_plus)]
+    if any(gain <= 0 for gain in gains):
+        raise MeasureError("differential gain is not positive")
+    return sum(gains) / len(gains)
+
+
+def worst_cmrr_db(common, out_zero, out_minus, out_plus, step):
+    """Lowest CMRR over adjacent common-mode points, from outputs at -step, 0 and +step."""
+    if not (len(common) == len(out_zero) == len(out_minus) == len(out_plus)) or len(common) < 2:
+        raise MeasureError("common-mode sweeps differ in length or are too short")
+    if step <= 0:
+        raise MeasureError("differential step must be positive")
+    gain = differential_gain(out_minus, out_plus, step)
+    worst = math.inf
+    for index in range(len(common) - 1):
+        span = common[index + 1] - common[index]
+        if span <= 0:
+            raise MeasureError("common mode does not rise through the sweep")
+        drift = abs(out_zero[index + 1] - out_zero[index]) / span
+        ratio = gain / max(drift, 1e-12 * gain)
+        worst = min(worst, 20 * math.log10(ratio))
+    return worst, gain
+
+
+def _sweep(name):
+    rows = read_columns(run_dir() / name, 4)
+    return [row[0] for row in rows], [row[1] - row[3] for row in rows]
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="measure.cmrr")
+    parser.add_argument("--step", type=float, required=True, help="differential step in volts")
+    step = parser.parse_args().step
+    common, zero = _sweep("cm_zero.dat")
+    common_minus, minus = _sweep("cm_minus.dat")
+    common_plus, plus = _sweep("cm_plus.dat")
+    if common_minus != common or common_plus != common:
+        raise MeasureError("the three sweeps use different common modes")
+    worst, gain = worst_cmrr_db(common, zero, minus, plus, step)
+    print(f"cmrr_db = {worst:.2f}")
+    print(f"cm_gain_vv = {gain:.5f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"measure.cmrr: {error}")

@@ -1,0 +1,64 @@
+import math
+import os
+import re
+from pathlib import Path
+
+_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class MeasureError(Exception):
+    pass
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def read_values(path, names):
+    """Last value printed as `name = number` for each name; every name must be there."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = _LINE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError as error:
+            raise MeasureError(f"{path}: cannot read {line.strip()!r}") from error
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}: {match.group(1)} is {value}")
+        found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: no value for {', '.join(missing)}")
+    return found
+
+
+def read_columns(path, columns):
+    """Rows of a wrdata file, each with exactly `columns` numbers."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != columns:
+            raise MeasureError(f"{path}:{number}: expected {columns} columns, got {len(fields)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: cannot read {line.strip()!r}") from error
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}:{number}: value is not finite")
+        rows.append(row)
+    if not rows:
+        raise MeasureError(f"{path} holds no data")
+    return rows
