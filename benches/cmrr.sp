@@ -13,12 +13,12 @@ alter vb7 dc = 0
 foreach bit vb7 vb6 vb5 vb4 vb3 vb2 vb1 vb0
   alter $bit dc = $&vhi
   op
-  if v(out) < v(vref)
+  if v(out) lt v(vref)
     alter $bit dc = 0
   end
 end
 op
-let code = 128*(v(trim7) > 0.5*vhi) + 64*(v(trim6) > 0.5*vhi) + 32*(v(trim5) > 0.5*vhi) + 16*(v(trim4) > 0.5*vhi) + 8*(v(trim3) > 0.5*vhi) + 4*(v(trim2) > 0.5*vhi) + 2*(v(trim1) > 0.5*vhi) + (v(trim0) > 0.5*vhi)
+let code = 128*(v(trim7) gt 0.5*vhi) + 64*(v(trim6) gt 0.5*vhi) + 32*(v(trim5) gt 0.5*vhi) + 16*(v(trim4) gt 0.5*vhi) + 8*(v(trim3) gt 0.5*vhi) + 4*(v(trim2) gt 0.5*vhi) + 2*(v(trim1) gt 0.5*vhi) + (v(trim0) gt 0.5*vhi)
 print code
 
 * amplify mode, common mode swept at three differential levels

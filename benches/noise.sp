@@ -9,11 +9,12 @@ set num_threads=1
 set numdgt=10
 
 alter vcal dc = 0
+alter vdiff ac = 1
 noise v(out) vdiff lin 1 1000 1000
 setplot noise1
-let en_nv = 1e9*inoise_spectrum[0]
+let en_nv = 1e9*inoise_spectrum
 print en_nv
-let out_nv = 1e9*onoise_spectrum[0]
+let out_nv = 1e9*onoise_spectrum
 print out_nv
 .endc
 .end

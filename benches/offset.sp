@@ -12,18 +12,18 @@ set numdgt=10
 op
 let offset_raw_uv = 1e6*(v(out) - v(vref))/21
 print offset_raw_uv
-let mid = v(out)
+set midplot = $curplot
 
 * trim range at the end codes, input-referred
 alter vb7 dc = 0
 op
-let trim_up_uv = 1e6*(v(out) - mid)/21
+let trim_up_uv = 1e6*(v(out) - {$midplot}.out)/21
 print trim_up_uv
 foreach bit vb7 vb6 vb5 vb4 vb3 vb2 vb1 vb0
   alter $bit dc = $&vhi
 end
 op
-let trim_down_uv = 1e6*(mid - v(out))/21
+let trim_down_uv = 1e6*({$midplot}.out - v(out))/21
 print trim_down_uv
 .endc
 .end

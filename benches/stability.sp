@@ -60,12 +60,12 @@ alter vb7 dc = 0
 foreach bit vb7 vb6 vb5 vb4 vb3 vb2 vb1 vb0
   alter $bit dc = $&vhi
   op
-  if v(out) < v(vref)
+  if v(out) lt v(vref)
     alter $bit dc = 0
   end
 end
 op
-let code = 128*(v(trim7) > 0.5*vhi) + 64*(v(trim6) > 0.5*vhi) + 32*(v(trim5) > 0.5*vhi) + 16*(v(trim4) > 0.5*vhi) + 8*(v(trim3) > 0.5*vhi) + 4*(v(trim2) > 0.5*vhi) + 2*(v(trim1) > 0.5*vhi) + (v(trim0) > 0.5*vhi)
+let code = 128*(v(trim7) gt 0.5*vhi) + 64*(v(trim6) gt 0.5*vhi) + 32*(v(trim5) gt 0.5*vhi) + 16*(v(trim4) gt 0.5*vhi) + 8*(v(trim3) gt 0.5*vhi) + 4*(v(trim2) gt 0.5*vhi) + 2*(v(trim1) gt 0.5*vhi) + (v(trim0) gt 0.5*vhi)
 print code
 
 * amplify mode at out near 0.3, 0.9 and 1.5 V
@@ -77,22 +77,23 @@ foreach level -0.03 0 0.03
   print out_v
   alter vprobe ac = 1
   alter iprobe ac = 0
-  ac dec 20 10 100e6
+  ac dec 20 1e-3 100e6
   set injection = $curplot
   alter vprobe ac = 0
   alter iprobe ac = 1
-  ac dec 20 10 100e6
+  ac dec 20 1e-3 100e6
   let voltage_loop = -{$injection}.ota_out/{$injection}.out
   let current_loop = i(vprobe)/(i(vprobe) + 1)
   let loop = (voltage_loop*current_loop - 1)/(voltage_loop + current_loop + 2)
   let loop_db = db(loop)
   let loop_deg = 180*cph(loop)/pi
-  meas ac dc_gain_db find loop_db at=10
+  meas ac loop_gain_db find loop_db at=1e-3
   meas ac crossover when loop_db=0
   meas ac phase_at_crossover find loop_deg at=crossover
   let pm_deg = 180 + phase_at_crossover
   let crossover_khz = crossover/1000
-  print dc_gain_db crossover_khz pm_deg
+  let open_loop_db = loop_gain_db + 20*log10(21)
+  print open_loop_db crossover_khz pm_deg
 end
 .endc
 .end

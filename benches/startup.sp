@@ -4,8 +4,8 @@
 .include $ROOT/build/netlist/sar_logic.spice
 .param ramp=100u
 
-* case a: supply settled, en steps at 300 us
-vsupply_a vdd_a 0 {vdd}
+* case a: supply up in 20 us, en steps at 300 us
+vsupply_a vdd_a 0 pwl(0 0 20u {vdd})
 vreference_a vref_source_a 0 0.9
 rreference_a vref_source_a vref_a 100
 rinp_a 0 inp_a 10
@@ -33,11 +33,11 @@ set numdgt=10
 save i(vsupply_a) i(vsupply_b) v(vdd_b) v(en_a) v(xcase_b.ready) v(done_b) v(xcase_b.cal) v(xcase_b.trim7) v(xcase_b.trim6) v(xcase_b.trim0)
 tran 0.2u 600u 0 1u
 
-* enable step
+* enable step: start is when the supply current last enters 10 % of its final value
 meas tran en_rise when v(en_a)=0.8 rise=1
 meas tran supply_final_a avg i(vsupply_a) from=550u to=600u
-let threshold_a = 0.9*supply_final_a
-meas tran bias_up_a when i(vsupply_a)=$&threshold_a fall=last
+let outside_a = abs(i(vsupply_a) - supply_final_a) - 0.1*abs(supply_final_a)
+meas tran bias_up_a when outside_a=0 cross=last
 let start_en_us = 1e6*(bias_up_a - en_rise)
 print start_en_us
 
@@ -45,23 +45,23 @@ print start_en_us
 meas tran ready_rise when v(xcase_b.ready)=0.8 rise=1
 meas tran ready_trip_v find v(vdd_b) at=ready_rise
 meas tran supply_final_b avg i(vsupply_b) from=550u to=600u
-let threshold_b = 0.9*supply_final_b
-meas tran bias_up_b when i(vsupply_b)=$&threshold_b fall=last
+let outside_b = abs(i(vsupply_b) - supply_final_b) - 0.1*abs(supply_final_b)
+meas tran bias_up_b when outside_b=0 cross=last
 let start_ramp_us = 1e6*(bias_up_b - 100e-6)
-if start_ramp_us < 0
+if start_ramp_us lt 0
   let start_ramp_us = 0
 end
 print ready_trip_v start_ramp_us
 
 * the logic must sit in its reset state: trim 1000_0000, cal high, done low
 let last = length(v(done_b)) - 1
-let reset_held = (v(xcase_b.trim7)[last] > 0.9) * (v(xcase_b.trim6)[last] < 0.5) * (v(xcase_b.trim0)[last] < 0.5) * (v(xcase_b.cal)[last] > 0.9) * (v(done_b)[last] < 0.5)
+let reset_held = (v(xcase_b.trim7)[last] gt 0.9) * (v(xcase_b.trim6)[last] lt 0.5) * (v(xcase_b.trim0)[last] lt 0.5) * (v(xcase_b.cal)[last] gt 0.9) * (v(done_b)[last] lt 0.5)
 print reset_held
 let start_us = start_en_us
-if start_ramp_us > start_us
+if start_ramp_us gt start_us
   let start_us = start_ramp_us
 end
-if reset_held < 1
+if reset_held lt 1
   echo "startup: logic left its reset state with the clock held low"
   let start_us = 1e4
 end

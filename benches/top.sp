@@ -3,7 +3,8 @@
 .include $ROOT/cells/snapina.spice
 .include $ROOT/build/netlist/sar_logic.spice
 
-vsupply vdd 0 {vdd}
+* supply ramps in 20 us, so every latch powers up resolved
+vsupply vdd 0 pwl(0 0 20u {vdd})
 vreference vref_source 0 0.9
 rreference vref_source vref 100
 
@@ -12,10 +13,17 @@ vshunt inp_source 0 pwl(0 0.025 2.7m 0.025 2.71m -0.025 3.15m -0.025 3.16m 0)
 rinp inp_source inp 10
 rinn 0 inn 10
 
-* enable and 8 kHz calibration clock through 1k, 10 ns edges
-venable en_source 0 pwl(0 0 50u 0 50.01u {vdd})
+* enable through 1k, 10 ns edge
+venable en_source 0 pwl(0 0 50000n 0 50001n {0.1*vdd} 50002n {0.2*vdd} 50003n {0.3*vdd} 50004n {0.4*vdd}
++ 50005n {0.5*vdd} 50006n {0.6*vdd} 50007n {0.7*vdd} 50008n {0.8*vdd} 50009n {0.9*vdd} 50010n {vdd})
 renable en_source en 1k
-vclock clk_source 0 pulse(0 {vdd} 62.5u 10n 10n 62.49u 125u)
+
+* 8 kHz clock, 10 ns edges: each edge carries a breakpoint every 1 ns, because a
+* coarser step across an edge flips the kit flip-flops into wrong states in ngspice
+vclock clk_source 0 pwl(0 0 62500n 0 62501n {0.1*vdd} 62502n {0.2*vdd} 62503n {0.3*vdd} 62504n {0.4*vdd}
++ 62505n {0.5*vdd} 62506n {0.6*vdd} 62507n {0.7*vdd} 62508n {0.8*vdd} 62509n {0.9*vdd} 62510n {vdd}
++ 124990n {vdd} 124991n {0.9*vdd} 124992n {0.8*vdd} 124993n {0.7*vdd} 124994n {0.6*vdd} 124995n {0.5*vdd}
++ 124996n {0.4*vdd} 124997n {0.3*vdd} 124998n {0.2*vdd} 124999n {0.1*vdd} 125000n 0) r=0
 rclock clk_source clk 1k
 
 xdut vdd 0 inp inn vref en clk out done snapina
@@ -41,7 +49,7 @@ meas tran supply_avg avg i(vsupply) from=3.35m to=3.6m
 let cal_time_ms = 1000*(done_rise - en_rise)
 let idd_ua = -1e6*supply_avg
 print cal_time_ms idd_ua out_done vref_done out_neg vref_neg out_zero vref_zero
-let code = 128*(v(xdut.trim7) > 0.9) + 64*(v(xdut.trim6) > 0.9) + 32*(v(xdut.trim5) > 0.9) + 16*(v(xdut.trim4) > 0.9) + 8*(v(xdut.trim3) > 0.9) + 4*(v(xdut.trim2) > 0.9) + 2*(v(xdut.trim1) > 0.9) + (v(xdut.trim0) > 0.9)
+let code = 128*(v(xdut.trim7) gt 0.9) + 64*(v(xdut.trim6) gt 0.9) + 32*(v(xdut.trim5) gt 0.9) + 16*(v(xdut.trim4) gt 0.9) + 8*(v(xdut.trim3) gt 0.9) + 4*(v(xdut.trim2) gt 0.9) + 2*(v(xdut.trim1) gt 0.9) + (v(xdut.trim0) gt 0.9)
 let final_code = code[length(code)-1]
 print final_code
 .endc
