@@ -34,6 +34,7 @@ set num_threads=1
 set numdgt=10
 save v(out) v(vref) v(done) v(en) i(vsupply) v(xdut.trim7) v(xdut.trim6) v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
 tran 0.5u 3.6m 0 2u
+wrdata top_wave.dat v(out) v(vref) v(done) v(en)
 
 let vin_cal = 0.025
 print vin_cal

@@ -81,7 +81,7 @@ The plan was reviewed before any circuit was drawn, and again for the cases belo
      - With ``en`` tied high and a 10 ms ramp at slow_cold, ``ready`` rises near 1.05 V while the OTA needs 1.29 V, so the first bits are decided on a starved OTA and a code near full scale is kept.
      - serious
      - ``ready`` also waits for a supply detector whose trip lies between the OTA's lowest working supply and 1.62 V at every corner.
-     - ``startup`` prints the trip supply; the 10 ms ramp with the offset checked after ``done`` is listed in ``signoff/pending`` until it runs
+     - ``offset_slow_ramp``, a row of the project's own configuration: the ``ramp`` bench ramps ``vdd`` from 0 to 1.62 V in 10 ms at slow_cold with ``en`` tied high, then checks the offset after ``done``; ``startup`` prints the trip supply
    * - R2
      - The gain, CMRR and ladder rows call for the extracted resistor network, but the benches run on schematics, where 600 ohm of routing in one arm would go unseen (65.6 dB).
      - serious

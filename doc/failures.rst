@@ -8,3 +8,39 @@ Ladder switch leakage from ``vref``
 
 Allocation report of the ``vref`` current
    The first current estimate in ``scripts/allocate.py`` took 1 V and summed every leg, grounded ones too. It now takes 0.9 V and only the legs at ``vref``, and agrees with the ``ladder`` bench within 0.1 %.
+
+OTA mirror ratios
+   Bias mirrors built from a W = 1 um unit against W = 5 um and 25 um copies were off by up to 2.5 times, because of the narrow-width threshold shift. Every bias mirror now repeats one unit of the same W and L.
+
+Model bins without a valid parameter set
+   ``pfet_01v8`` at W = 4 um with L = 8 um stops BSIM's checks at 27 C (negative Vsat), and ``nfet_01v8`` and ``pfet_01v8`` at W = 0.42 um with L = 20 um stop them at ss and -40 C (negative Pclm). Those sizes are not used.
+
+Input pair gm moving with common mode
+   An lvt input pair with its well at ``vdd`` changed its gm through the slope factor, so the held trim changed by 0.94 % at tt and 1.2 % at slow_cold over 0 to 0.3 V of common mode. With the lvt well tied to the source the pair had only 30 mV of Vsd at fast_hot. The pair is now a regular ``pfet_01v8`` with its well tied to its source, and the held trim moves 0.08 %.
+
+Loop gain at fast_hot, 1.62 V, ``out`` = 1.5 V
+   The first stage with an L = 1 um pair gave 82 dB there. The pair is now L = 3 um, the cascodes L = 2 um, and the second stage uses a PMOS unit in deep weak inversion, which gives about 100 dB.
+
+Start-up leg left on
+   A start-up leg whose pull-up was gated by the inverted enable drew 626 nA and kept injecting into ``vbp``, which lifted the reference current to 173 nA. The pull-up is now released by ``ready``.
+
+``ready`` high with the core at zero current
+   A floating detector node released the start-up leg before the reference had started, and it never started. A leakage keeper was not enough, because junction coupling during a ramp outweighs picoampere leakage. ``ready`` now needs two current detectors of opposite sense, each preset to the failing state while ``en`` is low.
+
+Ringing in start-up runs
+   An apparent 10 us oscillation in the supply current was trapezoidal ringing in ngspice. The start-up benches of the blocks were run with Gear integration.
+
+Search index wrap in the logic
+   A 3-bit compare ``index == i + 1`` wrapped at i = 7, so the last decision set ``trim[7]`` again. The compare is now done on integers.
+
+Kit flip-flops flipped by coarse time steps
+   ngspice put the kit flip-flops into wrong states when one time step of 2 ns to 6 ns crossed a clock edge, and the search ended at code 201 or 136 instead of 165. Tolerance and integration settings alone did not cure it. The clock sources of the whole-circuit benches carry a breakpoint every 1 ns along each 10 ns edge. Before this, the ``top`` bench raised ``done`` after 1.26 ms with the wrong code.
+
+Metastable latches at a fixed supply
+   With ``vdd`` present from time zero, the operating point left the logic and the latch at mid-level and the ``startup`` bench read 33 uA before ``en`` rose. The whole-circuit benches now ramp the supply from zero.
+
+StrongARM offset from its output latch
+   The SR latch driven straight from the StrongARM outputs loaded them unequally while it held a state, which gave -2.5 mV of systematic offset. Both outputs are now buffered by inverters.
+
+StrongARM kickback
+   The first StrongARM reached 5.6 mV of offset over 30 samples and over 9.9 mV without mismatch at fast_hot. The input pair drew charge from ``inp``, which holds it on 20 pF, while ``vref`` recovers through 100 ohm. Each input now goes through its own 300 kohm resistor into its own 0.8 pF MIM capacitor, so the kick lands on equal capacitances. With 30 kohm the kick still leaked out unequally before the decision. The worst offset is now 1.19 mV over 30 samples.
