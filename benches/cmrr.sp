@@ -9,16 +9,20 @@ set num_threads=1
 set numdgt=10
 
 * trim search in calibration mode, as the logic does it
+* the code is summed from the kept bits, which saves a last operating point
 alter vb7 dc = 0
+let code = 0
+let weight = 128
 foreach bit vb7 vb6 vb5 vb4 vb3 vb2 vb1 vb0
   alter $bit dc = $&vhi
   op
   if v(out) lt v(vref)
     alter $bit dc = 0
+  else
+    let code = code + weight
   end
+  let weight = weight / 2
 end
-op
-let code = 128*(v(trim7) gt 0.5*vhi) + 64*(v(trim6) gt 0.5*vhi) + 32*(v(trim5) gt 0.5*vhi) + 16*(v(trim4) gt 0.5*vhi) + 8*(v(trim3) gt 0.5*vhi) + 4*(v(trim2) gt 0.5*vhi) + 2*(v(trim1) gt 0.5*vhi) + (v(trim0) gt 0.5*vhi)
 print code
 
 * amplify mode, common mode swept at three differential levels

@@ -9,30 +9,36 @@ set num_threads=1
 set numdgt=10
 
 * trim search in calibration mode, as the logic does it
+* the code is summed from the kept bits, which saves a last operating point
 alter vb7 dc = 0
+let code = 0
+let weight = 128
 foreach bit vb7 vb6 vb5 vb4 vb3 vb2 vb1 vb0
   alter $bit dc = $&vhi
   op
   if v(out) lt v(vref)
     alter $bit dc = 0
+  else
+    let code = code + weight
   end
+  let weight = weight / 2
 end
-op
-let code = 128*(v(trim7) gt 0.5*vhi) + 64*(v(trim6) gt 0.5*vhi) + 32*(v(trim5) gt 0.5*vhi) + 16*(v(trim4) gt 0.5*vhi) + 8*(v(trim3) gt 0.5*vhi) + 4*(v(trim2) gt 0.5*vhi) + 2*(v(trim1) gt 0.5*vhi) + (v(trim0) gt 0.5*vhi)
 print code
 
-* amplify mode, two common modes, 15 mV segments
+* amplify mode, 15 mV segments at common modes 0 and 0.3 V in one nested sweep
+* (points 0 to 4 at 0 V, 5 to 9 at 0.3 V), so that only its first point starts cold
 alter vcal dc = 0
-foreach level 0 0.3
-  alter vcommon dc = $level
-  dc vdiff -0.03 0.03 0.015
-  let swing = v(out) - v(vref)
-  let segment = 0
+dc vdiff -0.03 0.03 0.015 vcommon 0 0.3 0.3
+let swing = v(out) - v(vref)
+let first = 0
+repeat 2
+  let segment = first
   repeat 4
     let gain_vv = (swing[segment+1] - swing[segment]) / 0.015
     print gain_vv
     let segment = segment + 1
   end
+  let first = first + 5
 end
 .endc
 .end

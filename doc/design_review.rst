@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was drawn, and again for the cases belo
      - The first bench plan took 34 minutes of CI on 8 cores.
      - serious
      - DC benches are held to 10 s a run, AC and noise to 30 s, ``top`` to 8 minutes a corner.
-     - bench times printed by every whole run
+     - the table of bench times per corner that ``scripts/results_table.py`` writes into the README from each whole run
    * - B5
      - The supply budget left out the ``vref`` current.
      - minor

@@ -39,6 +39,48 @@ def row_abouts(config_paths):
     return abouts
 
 
+def bench_seconds(spec_folder):
+    """Wall time of each bench run: from the deck that signoff wrote to the last log line of the run."""
+    times = {}
+    for deck in sorted(spec_folder.glob("*/*/run.sp")):
+        folder = deck.parent
+        logs = [folder / name for name in ("run.log", "post.log") if (folder / name).exists()]
+        if not logs:
+            raise SystemExit(f"{folder}: the run left no log")
+        seconds = max(log.stat().st_mtime for log in logs) - deck.stat().st_mtime
+        where = "mismatch" if "_sample_" in folder.name else folder.name
+        times.setdefault(folder.parent.name, {}).setdefault(where, []).append(seconds)
+    if not times:
+        raise SystemExit(f"{spec_folder}: no bench runs")
+    return times
+
+
+def render_times(run_folder):
+    times = bench_seconds(run_folder / "spec")
+    corners = ["tt", "slow_cold", "fast_hot", "mismatch"]
+    lines = [
+        "",
+        "Wall time of each bench run in seconds, from the deck that `signoff` wrote to the last line of its "
+        "logs, with the runs sharing the machine's cores as `signoff run` schedules them; mismatch gives the "
+        "least and greatest over its samples.",
+        "",
+        "| Bench | " + " | ".join(corners) + " |",
+        "|---|" + "---|" * len(corners),
+    ]
+    for bench, found in sorted(times.items()):
+        cells = []
+        for corner in corners:
+            runs = found.get(corner)
+            if not runs:
+                cells.append("not run")
+            elif len(runs) == 1:
+                cells.append(f"{runs[0]:.1f}")
+            else:
+                cells.append(f"{min(runs):.1f} to {max(runs):.1f} ({len(runs)} runs)")
+        lines.append(f"| {bench} | " + " | ".join(cells) + " |")
+    return lines
+
+
 def render(run_folder, run_name, configs):
     report = json.loads((run_folder / "report.json").read_text())
     table = read_table(run_folder / "spec" / "table.md")
@@ -56,6 +98,7 @@ def render(run_folder, run_name, configs):
         kind = kinds.get(row["about"], "not measured")
         lines.append(f"| {row['about']} | {row['limit']} | {row['worst']} | {row['unit']} | "
                      f"{row['where']} | {row['status']} | {kind} |")
+    lines += render_times(run_folder)
     return "\n".join(lines)
 
 
