@@ -25,16 +25,10 @@ foreach bit vb7 vb6 vb5 vb4 vb3 vb2 vb1 vb0
 end
 print code
 
-* amplify mode, common mode swept at three differential levels
+* amplify mode: the common mode swept at three differential levels in one nested sweep,
+* so that only its first point starts cold; rows 0-3 at -10 mV, 4-7 at 0, 8-11 at +10 mV
 alter vcal dc = 0
-alter vdiff dc = -0.01
-dc vcommon 0 0.3 0.1
-wrdata cm_minus.dat v(out) v(vref)
-alter vdiff dc = 0
-dc vcommon 0 0.3 0.1
-wrdata cm_zero.dat v(out) v(vref)
-alter vdiff dc = 0.01
-dc vcommon 0 0.3 0.1
-wrdata cm_plus.dat v(out) v(vref)
+dc vcommon 0 0.3 0.1 vdiff -0.01 0.01 0.01
+wrdata cm_sweep.dat v(out) v(vref)
 .endc
 .end

@@ -30,20 +30,33 @@ def worst_cmrr_db(common, out_zero, out_minus, out_plus, step):
     return worst, gain
 
 
-def _sweep(name):
-    rows = read_columns(run_dir() / name, 4)
-    return [row[0] for row in rows], [row[1] - row[3] for row in rows]
+def split_nested(rows):
+    """The three common-mode sweeps of one nested sweep, at -step, 0 and +step in that order.
+
+    Each row is (common mode, out, common mode, vref) as wrdata writes it; a sweep starts
+    again where the common mode falls.
+    """
+    sweeps = []
+    for row in rows:
+        if row[0] != row[2]:
+            raise MeasureError("the file's two scale columns differ")
+        if not sweeps or row[0] < sweeps[-1][-1][0]:
+            sweeps.append([])
+        sweeps[-1].append(row)
+    if len(sweeps) != 3:
+        raise MeasureError(f"expected three common-mode sweeps, found {len(sweeps)}")
+    commons = [[row[0] for row in sweep] for sweep in sweeps]
+    if commons[1] != commons[0] or commons[2] != commons[0]:
+        raise MeasureError("the three sweeps use different common modes")
+    minus, zero, plus = ([row[1] - row[3] for row in sweep] for sweep in sweeps)
+    return commons[0], minus, zero, plus
 
 
 def main():
     parser = argparse.ArgumentParser(prog="measure.cmrr")
     parser.add_argument("--step", type=float, required=True, help="differential step in volts")
     step = parser.parse_args().step
-    common, zero = _sweep("cm_zero.dat")
-    common_minus, minus = _sweep("cm_minus.dat")
-    common_plus, plus = _sweep("cm_plus.dat")
-    if common_minus != common or common_plus != common:
-        raise MeasureError("the three sweeps use different common modes")
+    common, minus, zero, plus = split_nested(read_columns(run_dir() / "cm_sweep.dat", 4))
     worst, gain = worst_cmrr_db(common, zero, minus, plus, step)
     print(f"cmrr_db = {worst:.2f}")
     print(f"cm_gain_vv = {gain:.5f}")

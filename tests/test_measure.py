@@ -128,16 +128,45 @@ def test_uneven_sweeps_fail():
         cmrr.worst_cmrr_db(COMMON, zero[:-1], minus, plus, STEP)
 
 
-def test_cmrr_files(tmp_path, monkeypatch, capsys):
+def nested_file(folder, sweeps):
+    (folder / "cm_sweep.dat").write_text("".join(
+        f" {vcm:.8e}  {0.9 + value:.8e}  {vcm:.8e}  {0.9:.8e} \n"
+        for values in sweeps for vcm, value in zip(COMMON, values)))
+
+
+def test_cmrr_file(tmp_path, monkeypatch, capsys):
     zero, minus, plus = outputs(20.0, [1e-3, 1e-3, 1e-3])
-    for name, values in (("cm_zero.dat", zero), ("cm_minus.dat", minus), ("cm_plus.dat", plus)):
-        (tmp_path / name).write_text("".join(
-            f" {vcm:.8e}  {0.9 + value:.8e}  {vcm:.8e}  {0.9:.8e} \n" for vcm, value in zip(COMMON, values)))
+    nested_file(tmp_path, [minus, zero, plus])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr("sys.argv", ["measure.cmrr", "--step", str(STEP)])
     cmrr.main()
     printed = capsys.readouterr().out
     assert "cmrr_db = 86.02" in printed
+    assert "cm_gain_vv = 20.00000" in printed
+
+
+def test_swapped_sweep_order_fails(tmp_path, monkeypatch):
+    zero, minus, plus = outputs(20.0, [1e-3, 1e-3, 1e-3])
+    nested_file(tmp_path, [plus, zero, minus])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr("sys.argv", ["measure.cmrr", "--step", str(STEP)])
+    with pytest.raises(MeasureError):
+        cmrr.main()
+
+
+def test_missing_sweep_fails():
+    zero, minus, plus = outputs(20.0, [1e-3, 1e-3, 1e-3])
+    rows = [(vcm, 0.9 + value, vcm, 0.9) for values in (minus, zero) for vcm, value in zip(COMMON, values)]
+    with pytest.raises(MeasureError):
+        cmrr.split_nested(rows)
+
+
+def test_short_sweep_in_nest_fails():
+    zero, minus, plus = outputs(20.0, [1e-3, 1e-3, 1e-3])
+    rows = [(vcm, 0.9 + value, vcm, 0.9) for values in (minus, zero, plus) for vcm, value in zip(COMMON, values)]
+    del rows[5]
+    with pytest.raises(MeasureError):
+        cmrr.split_nested(rows)
 
 
 def test_cmrr_without_files_fails(tmp_path, monkeypatch):
