@@ -107,3 +107,16 @@ Results
 -------
 
 The figures over corners and mismatch are in the table of the README, which is generated from the last whole sign-off run and names it. Until the core is drawn, the rows that call for the extracted network are met on schematic resistor cells only.
+
+Curves
+------
+
+Both plots are drawn by ``scripts/plots.py`` from the CI run of commit 7126636 on 2026-12-23, on schematic netlists at the typical corner.
+
+.. figure:: calibration_tt.png
+
+   ``top`` bench at tt: the supply ramps, ``en`` rises at 50 us, the search walks ``out`` back to ``vref`` in calibration mode, and ``done`` rises at 2.31 ms. The bench then applies +25 mV, -25 mV and zero input, giving ``out`` at 1.40 V, 0.40 V and 0.90 V.
+
+.. figure:: ladder_dnl_tt.png
+
+   ``ladder`` bench at tt: DNL of the trim ladder over the 256 codes, nominal resistors; the largest step error is at the major carry of code 128.

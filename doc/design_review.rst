@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was drawn, and again for the cases belo
      - At mid-code a sample with 8 mV of raw offset adds 168 mV to ``out``, so the +30 mV point of the gain sweep clips at 1.62 V and the segment gain reads about 16.8 V/V.
      - serious
      - ``gain``, ``cmrr`` and ``stability`` first run the same MSB-first search that the logic runs, in calibration mode, and measure at the code that it finds.
-     - ``gain_mismatch`` (30 samples); ``gain`` on the sample with the largest raw offset
+     - ``gain_mismatch`` (30 samples). The ``offset`` and ``gain`` benches share the fixture and seeds, so sample 1, which has the largest raw offset (+4.24 mV), is the same circuit in both: its search ends at code 160 and its segment gains are 20.026 to 20.031 V/V; sample 26 (-4.03 mV) ends at code 98 with 19.997 to 20.001 V/V (CI run of commit 7126636)
    * - O2
      - A trim pair with its own tail holds 8 mV of trim with a gm that follows the main tail, so the calibrated offset moves 240 uV from 0.03 to 0.33 V of OTA input at slow_cold (62 dB).
      - serious
@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was drawn, and again for the cases belo
      - The first bench plan took 34 minutes of CI on 8 cores.
      - serious
      - DC benches are held to 10 s a run, AC and noise to 30 s, ``top`` to 8 minutes a corner.
-     - the table of bench times per corner that ``scripts/results_table.py`` writes into the README from each whole run
+     - the table of bench times per corner that ``scripts/results_table.py`` writes into the README from each whole run. In the CI run of commit 7126636 ``gain`` and ``cmrr`` at slow_cold took 12.2 s and 11.2 s with eight runs sharing the cores, over the 10 s line (about 6 s and 7 s run alone); this stands in ``signoff/pending``
    * - B5
      - The supply budget left out the ``vref`` current.
      - minor

@@ -44,3 +44,6 @@ StrongARM offset from its output latch
 
 StrongARM kickback
    The first StrongARM reached 5.6 mV of offset over 30 samples and over 9.9 mV without mismatch at fast_hot. The input pair drew charge from ``inp``, which holds it on 20 pF, while ``vref`` recovers through 100 ohm. Each input now goes through its own 300 kohm resistor into its own 0.8 pF MIM capacitor, so the kick lands on equal capacitances. With 30 kohm the kick still leaked out unequally before the decision. The worst offset is now 1.19 mV over 30 samples.
+
+Slow search benches at slow_cold
+   ``gain`` and ``cmrr`` at slow_cold took 11.0 s and 10.8 s with eight runs sharing the cores, over the 10 s line for a DC bench. Every operating point of the closed-loop amplifier needs gmin stepping there. The search now sums the code from the kept bits instead of running a ninth operating point, and each bench sweeps all its common modes and levels in one nested sweep, so that only its first point starts cold. Alone the ``gain`` deck went from 7.2 s to 6.1 s at slow_cold, but under the load of a whole run the two benches still took 12.2 s and 11.2 s, so the line stays in ``signoff/pending``. A first try wrote each level of the nested sweep from sliced vectors, and ngspice's ``wrdata`` then wrote unset memory after the slice's end; the whole nested sweep now goes into one file, which ``measure.cmrr`` splits where the common mode starts again.
