@@ -1,36 +1,4 @@
-* supplies and references
-vsupply vdd 0 {vdd}
-vreference vref_source 0 0.9
-rreference vref_source vref 100
-
-* shunt: inn at the common mode, inp above it by vdiff
-vcommon common 0 0
-vdiff inp_source common 0
-rinp inp_source inp 10
-rinn common inn 10
-
-* digital controls through 1k
-venable en_source 0 {vdd}
-renable en_source en 1k
-vcal cal_source 0 {vdd}
-rcal cal_source cal 1k
-vb7 b7 0 {vdd}
-vb6 b6 0 0
-vb5 b5 0 0
-vb4 b4 0 0
-vb3 b3 0 0
-vb2 b2 0 0
-vb1 b1 0 0
-vb0 b0 0 0
-rb7 b7 trim7 1k
-rb6 b6 trim6 1k
-rb5 b5 trim5 1k
-rb4 b4 trim4 1k
-rb3 b3 trim3 1k
-rb2 b2 trim2 1k
-rb1 b1 trim1 1k
-rb0 b0 trim0 1k
-
+* the whole amplifier and its load, driven by benches/amp_sources.spice
 xdut vdd 0 inp inn vref en cal trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 out ready snapina_amp
 
 * output load: ADC sampling capacitor and the idle latch

@@ -1,6 +1,7 @@
 * snapina closed-loop bandwidth, amplify mode
 .include $ROOT/cells/trim_dac.spice
 .include $ROOT/cells/snapina.spice
+.include $ROOT/benches/amp_sources.spice
 .include $ROOT/benches/amp_fixture.spice
 .csparam vhi={vdd}
 

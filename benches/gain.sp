@@ -1,6 +1,7 @@
 * snapina gain over +-30 mV at the calibrated code
 .include $ROOT/cells/trim_dac.spice
 .include $ROOT/cells/snapina.spice
+.include $ROOT/benches/amp_sources.spice
 .include $ROOT/benches/amp_fixture.spice
 .csparam vhi={vdd}
 

@@ -1,8 +1,7 @@
 import argparse
 import math
-import sys
 
-from .runlog import MeasureError, read_columns, run_dir
+from .runlog import MeasureError, read_columns, run_dir, run_measure
 
 
 def differential_gain(out_minus, out_plus, step):
@@ -63,7 +62,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"measure.cmrr: {error}")
+    run_measure(main, "measure.cmrr")

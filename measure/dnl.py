@@ -1,6 +1,4 @@
-import sys
-
-from .runlog import MeasureError, read_columns, run_dir
+from .runlog import MeasureError, read_columns, run_dir, run_measure
 
 CODES = 256
 
@@ -15,20 +13,24 @@ def transfer(rows):
     return [row[1] for row in rows]
 
 
+def endpoint_lsb(volts):
+    """One LSB of the straight line through the first and last codes."""
+    lsb = (volts[-1] - volts[0]) / (len(volts) - 1)
+    if lsb <= 0:
+        raise MeasureError("transfer falls or is flat from first to last code")
+    return lsb
+
+
 def dnl(volts):
     """Step size against the end-point LSB, less one, for each code step."""
     if len(volts) < 3:
         raise MeasureError("too few codes")
-    lsb = (volts[-1] - volts[0]) / (len(volts) - 1)
-    if lsb <= 0:
-        raise MeasureError("transfer falls or is flat from first to last code")
+    lsb = endpoint_lsb(volts)
     return [(upper - lower) / lsb - 1 for lower, upper in zip(volts, volts[1:])]
 
 
 def inl(volts):
-    lsb = (volts[-1] - volts[0]) / (len(volts) - 1)
-    if lsb <= 0:
-        raise MeasureError("transfer falls or is flat from first to last code")
+    lsb = endpoint_lsb(volts)
     return [(volt - volts[0]) / lsb - code for code, volt in enumerate(volts)]
 
 
@@ -42,7 +44,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"measure.dnl: {error}")
+    run_measure(main, "measure.dnl")

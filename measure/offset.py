@@ -1,6 +1,4 @@
-import sys
-
-from .runlog import MeasureError, read_values, run_dir
+from .runlog import MeasureError, read_values, run_dir, run_measure
 
 GAIN = 20.0
 NAMES = ["vin_cal", "out_done", "vref_done", "out_neg", "vref_neg", "out_zero", "vref_zero"]
@@ -31,7 +29,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"measure.offset: {error}")
+    run_measure(main, "measure.offset")

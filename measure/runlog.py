@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import sys
 from pathlib import Path
 
 _LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -8,6 +9,14 @@ _LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 class MeasureError(Exception):
     pass
+
+
+def run_measure(main, prog):
+    """Run a bench's post script; a measurement that cannot be made exits non-zero with its reason."""
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"{prog}: {error}")
 
 
 def run_dir():
