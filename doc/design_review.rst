@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was drawn, and again for the cases belo
      - The first bench plan took 34 minutes of CI on 8 cores.
      - serious
      - DC benches are held to 10 s a run, AC and noise to 30 s, ``top`` to 8 minutes a corner.
-     - the table of bench times per corner that ``scripts/results_table.py`` writes into the README from each whole run. In the CI run of commit 7126636 ``gain`` and ``cmrr`` at slow_cold took 12.2 s and 11.2 s with eight runs sharing the cores, over the 10 s line (about 6 s and 7 s run alone), and 10.0 s and 10.2 s in the run of commit 5bc2507; this stands in ``signoff/pending``
+     - the table of bench times per corner that ``scripts/results_table.py`` writes into the README from each whole run. In the CI run of commit 7126636 ``gain`` and ``cmrr`` at slow_cold took 12.2 s and 11.2 s with eight runs sharing the cores, over the 10 s line (about 6 s and 7 s run alone), 10.0 s and 10.2 s in the run of commit 5bc2507, and 9.2 s and 9.4 s in that of 6ed7546; as the line is not met reliably it stands in ``signoff/pending``
    * - B5
      - The supply budget left out the ``vref`` current.
      - minor
