@@ -7,9 +7,13 @@ LEAVES := bias_ref ota input_switch strongarm ladder_switch
 GENERATED := gain_network ladder_array
 NETLISTS := $(addprefix $(BUILD)/,$(addsuffix .spice,$(LEAVES) $(GENERATED)))
 
-.PHONY: all netlists generated regenerate logic test check signoff clean
+.PHONY: all setup netlists generated regenerate logic test check signoff clean
 
 all: netlists logic generated
+
+# python packages that the allocation and the measurements import
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 netlists: $(NETLISTS)
 
@@ -45,12 +49,15 @@ $(BUILD)/sar_logic.spice: $(BUILD)/sar_logic.json scripts/logic_netlist.py
 test:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs even when an earlier one fails
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run signoff/snapina.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/snapina.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -73,16 +73,16 @@ The tools come with the machine: the sky130A PDK under `PDK_ROOT`, xschem, ngspi
 The main job, the whole circuit calibrating itself and amplifying at the typical corner:
 
 ```
-make && signoff sim signoff/snapina.toml top --corner tt
+make setup && make && signoff sim signoff/snapina.toml top --corner tt
 ```
 
-The tests, which CI runs (`.ci/run` installs the packages first):
+`make setup` installs the Python packages of `requirements.txt` (numpy for the allocation, pytest for the tests). The tests, which CI runs after `make setup`:
 
 ```
 make check
 ```
 
-`make check` builds every netlist, the synthesised logic and the generated cells, runs pytest on the measurement code and the allocation, and then `signoff run signoff/snapina.toml`. What is not met or not built yet is listed in `signoff/pending`.
+`make check` builds every netlist, the synthesised logic and the generated cells, runs pytest on the measurement code and the allocation, and then `signoff run` on every configuration in `signoff/`. What is not met or not built yet is listed in `signoff/pending`.
 
 The datasheet's plots are drawn from a finished run by `scripts/plots.py`, which needs matplotlib (not part of CI):
 
