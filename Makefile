@@ -7,9 +7,12 @@ LEAVES := bias_ref ota input_switch strongarm ladder_switch
 GENERATED := gain_network ladder_array
 NETLISTS := $(addprefix $(BUILD)/,$(addsuffix .spice,$(LEAVES) $(GENERATED)))
 
-.PHONY: all netlists generated regenerate logic test check signoff clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
-all: netlists logic generated
+.PHONY: all netlists generated regenerate logic layout layout-png test check signoff clean
+
+all: netlists logic generated layout
 
 netlists: $(NETLISTS)
 
@@ -32,6 +35,16 @@ $(BUILD)/%.spice: cells/generated/%.sch
 	HOME=$(abspath build/xschem-home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(BUILD) $<
 	test -s $@
+
+# both drawn cells, .mag and GDS under build/layout
+layout: build/layout/ladder_array.gds
+
+build/layout/ladder_array.gds: layout/core.tcl cells/generated/gain_network.sch cells/generated/ladder_array.sch
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+
+# the committed doc/*_layout.png
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py
 
 logic: $(BUILD)/sar_logic.spice
 

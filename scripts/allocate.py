@@ -521,7 +521,6 @@ def allocate(unit_sigma, ladder_units):
 class Schematic:
     cell: str
     lines: list = field(default_factory=list)
-    terminals: dict = field(default_factory=dict)
     count: int = 0
 
     def __post_init__(self):
@@ -549,8 +548,6 @@ class Schematic:
         self.label(x, y - 30, top)
         self.label(x, y + 30, bottom)
         self.label(x - 20, y, "vss")
-        for net in (top, bottom):
-            self.terminals[net] = self.terminals.get(net, 0) + 1
 
     def array(self, array, x, y, length):
         for string in range(array.parallel):
@@ -560,17 +557,6 @@ class Schematic:
                 self.unit(f"R{array.name}_{string}_{position}", x + 60 * string,
                           y + 80 * position, top, bottom, length)
         return x + 60 * array.parallel + 80
-
-    def wire_loads(self, x, y, supplies=("vss",)):
-        for order, (net, terminals) in enumerate(sorted(self.terminals.items())):
-            if net in supplies:
-                continue
-            value = max(2, terminals)
-            cx, cy = x + 60 * (order % 20), y + 120 * (order // 20)
-            self.lines.append(f"C {{devices/capa.sym}} {cx} {cy} 0 0 "
-                              f"{{name=Cw_{net} m=1 value={value}f footprint=1206 device=\"wire load\"}}")
-            self.label(cx, cy - 30, net)
-            self.label(cx, cy + 30, "vss")
 
     def write(self, path):
         with open(path, "w", encoding="utf-8") as handle:
@@ -593,7 +579,7 @@ def gain_network(length):
         sheet.note(x, -180, f"R{array.name}: {array.series} series x {array.parallel} parallel")
         x = sheet.array(array, x, -100, length)
     sheet.note(0, -240, "one instance a unit, since m or mult copies share one mismatch draw")
-    sheet.wire_loads(0, 600)
+    sheet.note(0, -270, "drawn by layout/core.tcl, so wiring capacitance comes from extraction")
     return sheet
 
 
@@ -618,7 +604,7 @@ def ladder_array(sizes, length):
         x = sheet.array(array, x, -100, length)
     sheet.note(0, -240, "array sizes from the DNL and INL sensitivity of each resistor")
     sheet.note(0, -270, "load (R/3) and divider carry no ratio sensitivity and get the fewest units")
-    sheet.wire_loads(0, 1400)
+    sheet.note(0, -300, "drawn by layout/core.tcl, so wiring capacitance comes from extraction")
     return sheet
 
 
