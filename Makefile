@@ -58,12 +58,15 @@ $(BUILD)/sar_logic.spice: $(BUILD)/sar_logic.json scripts/logic_netlist.py
 test:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration, each run whole; one that fails does not stop the others
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run signoff/snapina.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/snapina.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -47,3 +47,9 @@ StrongARM kickback
 
 Slow search benches at slow_cold
    ``gain`` and ``cmrr`` at slow_cold took 11.0 s and 10.8 s with eight runs sharing the cores, over the 10 s line for a DC bench. Every operating point of the closed-loop amplifier needs gmin stepping there. The search now sums the code from the kept bits instead of running a ninth operating point, and each bench sweeps all its common modes and levels in one nested sweep, so that only its first point starts cold. Alone the ``gain`` deck went from 7.2 s to 6.1 s at slow_cold, but under the load of a whole run the two benches still took 12.2 s and 11.2 s, so the line stays in ``signoff/pending``. A first try wrote each level of the nested sweep from sliced vectors, and ngspice's ``wrdata`` then wrote unset memory after the slice's end; the whole nested sweep now goes into one file, which ``measure.cmrr`` splits where the common mode starts again.
+
+Centroids of odd devices across unequal channels
+   The first placement in ``layout/core.tcl`` gave each device with an odd number of tiles a zero-sum triple of sites anywhere near the centre, such as rows 1, 1 and -2. The channels between tile rows are sized by the nets that they carry, so the rows are not evenly spaced, and a triple that sums to zero in grid steps missed in microns: ``divtop`` was off by 0.686 um and ``series6`` by -0.533 um. A triple now takes rows r, -r and 0, and the channel below row y is as wide as the one below row 1 - y, which keeps the rows symmetric about the centre whatever the channel widths.
+
+Ladder units left open on ``vss``
+   The first drawn ``ladder_array`` failed LVS with 21 devices against 19 and five unmatched nets. The tracks skipped ``vss``, so the ends of ``load``, ``termination`` and ``divbottom`` that go to ``vss`` had no connection. Each such end now goes to its own tile's guard ring on li, as the dummies' ends do.

@@ -11,7 +11,6 @@ set implant_margin 0.265
 # terminal contacts measured on the generated tile, from the ring's lower-left centre line
 set terminal_inset 0.74
 set terminal_bottom 0.565
-set terminal_top 2.725
 
 # routing
 set stub_width 0.8
@@ -71,8 +70,8 @@ proc read_units {path} {
             dict set pins "$x $y" $net
         } elseif {[regexp {^C \{devices/(?:io|i|o)pin.sym\} .*lab=([^\s\}]+)} $line -> net]} {
             lappend ports $net
-        } elseif {[regexp {^C \{sky130_fd_pr/res_high_po_0p35.sym\} (\S+) (\S+) .*name=R(\S+)_(\d+)_(\d+) L=(\S+)} \
-                       $line -> x y device string position length]} {
+        } elseif {[regexp {^C \{sky130_fd_pr/res_high_po_0p35.sym\} (\S+) (\S+) .*name=R(\S+)_\d+_\d+ L=(\S+)} \
+                       $line -> x y device length]} {
             lappend resistors [list $x $y $device $length]
         }
     }
@@ -110,31 +109,33 @@ proc spiral {half_x half_y} {
     return $order
 }
 
-# Interleaved two-arm spiral after M. Kostal, "Area Allocation for Yield
+proc usable {positions} {
+    global free
+    foreach p $positions { if {[lsearch -exact $free $p] < 0} { return 0 } }
+    return [expr {[llength [lsort -unique $positions]] == [llength $positions]}]
+}
+
+proc take {p device} {
+    global sites free
+    dict set sites $p $device
+    set free [lsearch -all -inline -not -exact $free $p]
+}
+
+# Interleaved two-arm spiral after M. Košťál, "Area Allocation for Yield
 # Optimization in Integrated Circuit", section 4.4: the largest and the
 # smallest device left take turns at the next point-symmetric pair of free
-# sites along the spiral. A pair alone cannot centre a device with an odd
-# number of tiles, so each such device first takes a zero-sum triple near
-# the centre in rows r, -r and 0, and the triple's reflection goes to the next odd device or to
-# single tiles. With twins, every site of a device is copied to its twin
-# mirrored about the vertical axis.
+# sites along the spiral. A pair cannot centre a device with an odd number
+# of tiles, so each such device first takes a zero-sum triple near the
+# centre, in rows r, -r and 0, and the triple's reflection goes to the next
+# odd device or to single tiles. With twins, every site of a device is
+# copied to its twin, mirrored about the vertical axis, and the centre
+# column stays dummy.
 proc place {half_x half_y counts singles twins} {
     global sites free
     set sites [dict create]
     set free [spiral $half_x $half_y]
     if {[dict size $twins]} {
         set free [lsearch -all -inline -not -regexp $free {^0 }]
-    }
-
-    proc usable {positions} {
-        global free
-        foreach p $positions { if {[lsearch -exact $free $p] < 0} { return 0 } }
-        return [expr {[llength [lsort -unique $positions]] == [llength $positions]}]
-    }
-    proc take {p device} {
-        global sites free
-        dict set sites $p $device
-        set free [lsearch -all -inline -not -exact $free $p]
     }
 
     set left $counts
@@ -227,8 +228,12 @@ proc place {half_x half_y counts singles twins} {
 
 # drawing
 
+# lower-left corner of a tile's ring, from the caller's tile size and row positions
+proc tile_x {column} { upvar tile_width w; return [expr {$column * $w - $w / 2.0}] }
+proc tile_y {row} { upvar row_y r tile_height h; return [expr {[dict get $r $row] - $h / 2.0}] }
+
 proc draw {cell schematic half_x half_y track_width track_space singles twins arms} {
-    global out fingers finger_length implant_margin terminal_inset terminal_bottom terminal_top
+    global out fingers finger_length implant_margin terminal_inset terminal_bottom
     global stub_width spine_width spine_pitch spine_slots channel_margin
     global single_bound_um arm_bound_ohm arm_match_ohm
 
@@ -314,9 +319,6 @@ proc draw {cell schematic half_x half_y track_width track_space singles twins ar
         dict set row_y -$y [expr {-[dict get $row_y $y]}]
     }
     dict set row_y [expr {-$half_y - 1}] [expr {[dict get $row_y -$half_y] - $tile_height - [dict get $channel -$half_y]}]
-
-    proc tile_x {column} { upvar tile_width w; return [expr {$column * $w - $w / 2.0}] }
-    proc tile_y {row} { upvar row_y r tile_height h; return [expr {[dict get $r $row] - $h / 2.0}] }
 
     # every site of the grid and its ring
     for {set column [expr {-$half_x - 1}]} {$column <= $half_x + 1} {incr column} {
@@ -464,7 +466,7 @@ proc draw {cell schematic half_x half_y track_width track_space singles twins ar
                 if {$trow != $row} continue
                 lappend xs $tx
                 # terminal: li to m1 to m2 to m3, then an m3 stub down to the track
-                contact_box mcon $tx [expr {$ty + 1.645}] 0.17 1.8
+                contact_box mcon $tx [expr {$ty + $terminal_bottom + 1.08}] 0.17 1.8
                 contact_box via1 $tx [expr {$ty + 1.0}] 0.26 0.26
                 contact_box via2 $tx [expr {$ty + 2.2}] 0.28 0.28
                 paint_box m2 [expr {$tx - 0.14}] [expr {$ty + 0.82}] [expr {$tx + 0.14}] [expr {$ty + 2.39}]
@@ -502,16 +504,15 @@ proc draw {cell schematic half_x half_y track_width track_space singles twins ar
     paint_box m1 [expr {$x0 + 2.0}] [expr {$y0 - 0.6}] [expr {$x0 + 4.0}] [expr {$y0 + 0.6}]
     dict set port_at vss [list m1 [expr {$x0 + 3.0}] [expr {$y0 - 0.4}]]
     set index 0
-    foreach net [lsort -dictionary [dict keys $port_at]] {
-        if {[lsearch -exact $ports $net] >= 0} {
-            lassign [dict get $port_at $net] layer x y
-            box values [um $x] [um $y] [um $x] [um $y]
-            label $net c $layer
-            port make [incr index]
-        }
+    foreach net $ports {
+        if {![dict exists $port_at $net]} { error "port $net of $cell has no metal" }
+        lassign [dict get $port_at $net] layer x y
+        box values [um $x] [um $y] [um $x] [um $y]
+        label $net c $layer
+        port make [incr index]
     }
 
-    # track resistance
+    # track resistance; every unit end has the same contact and via stack, which leaves the ratios alone
     set arm_total [dict create]
     foreach net [lsort -dictionary [dict keys $wire]] {
         set arm ""

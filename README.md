@@ -82,7 +82,7 @@ The tests, which CI runs (`.ci/run` installs the packages first):
 make check
 ```
 
-`make check` builds every netlist, the synthesised logic and the generated cells, runs pytest on the measurement code and the allocation, and then `signoff run signoff/snapina.toml`. What is not met or not built yet is listed in `signoff/pending`.
+`make check` builds every netlist, the synthesised logic, the generated cells and their layout, runs pytest on the measurement code and the allocation, and then `signoff run` on every configuration in `signoff/`. What is not met or not built yet is listed in `signoff/pending`.
 
 The datasheet's plots are drawn from a finished run by `scripts/plots.py`, which needs matplotlib (not part of CI):
 
@@ -91,3 +91,12 @@ python3 -m venv /tmp/plots && /tmp/plots/bin/pip install matplotlib
 /tmp/plots/bin/python scripts/plots.py build/signoff/snapina/spec --out doc
 ```
 
+The drawn core, `gain_network` and `ladder_array`, is written by `layout/core.tcl` in Magic as `.mag` and GDS under `build/layout/` (part of `make`). The script prints each device's centroid offset and each net's track resistance, and fails when a bound is broken. Each cell has its own configuration of kind analog, with DRC, LVS and its bench on the extracted netlist:
+
+```
+make layout
+signoff run signoff/gain_network.toml
+signoff run signoff/ladder_array.toml
+```
+
+`make layout-png` draws `doc/gain_network_layout.png` and `doc/ladder_array_layout.png` from the GDS with the KLayout module of `$PYTHON_EXE` (not part of CI).
