@@ -512,6 +512,14 @@ proc draw {cell schematic half_x half_y track_width track_space singles twins ar
         port make [incr index]
     }
 
+    # inner nodes between devices are labelled too, so that an extraction names every device's ends
+    dict for {net place} $port_at {
+        if {[lsearch -exact $ports $net] >= 0 || [regexp {_\d+_\d+$} $net]} continue
+        lassign $place layer x y
+        box values [um $x] [um $y] [um $x] [um $y]
+        label $net c $layer
+    }
+
     # track resistance; every unit end has the same contact and via stack, which leaves the ratios alone
     set arm_total [dict create]
     foreach net [lsort -dictionary [dict keys $wire]] {
