@@ -103,10 +103,47 @@ Ratio-critical resistors
 
 ``scripts/allocate.py`` sizes the gain network and the trim ladder under one res_high_po body budget of 10,000 um². It reads the kit's mismatch law from the model files, takes the sensitivity of the ladder's INL and DNL to each resistor from its branch currents by Cohn's theorem (S. Cliquennois, "An Extension of Cohn's Sensitivity Theorem to Mismatch Analysis of 1-Port Resistor Networks", equations 5 to 16), and gives each resistor an area in proportion (M. Košťál, "Area Allocation for Yield Optimization in Integrated Circuit", chapter 2). Every unit is a separate 400 kohm ``res_high_po_0p35`` instance of 140 um². The script writes both generated schematics and reports the spread of INL and DNL against an equal-area ladder of the same area.
 
+Drawn core
+----------
+
+``layout/core.tcl`` draws ``gain_network`` and ``ladder_array`` in Magic from the generated schematics. Each unit is one ``res_high_po_0p35`` from the kit's generator, folded into a snake of 22 fingers of 18.27 um, which gives an 18.91 um by 19.40 um tile inside its own guard ring and extracts as one device of l = 400.51 um. The tiles stand on a grid with an odd number of rows and columns and a ring of dummy tiles, and the devices are placed in the interleaved two-arm spiral (M. Košťál, "Area Allocation for Yield Optimization in Integrated Circuit", section 4.4). A device with an odd number of tiles first takes a zero-sum triple of sites in rows r, -r and 0. The arms of ``gain_network`` are mirror images about the centre column, which holds only dummies. In ``ladder_array`` the six single tiles are placed by impact, ``series4`` at the centre, and each must lie within 240 um of it, where a gradient of 1 % per mm moves the DNL by at most 0.01 LSB.
+
+Each net has a metal2 track in the channel below every tile row where it has terminals, and a metal3 spine that joins its tracks. Extraction is capacitance only, so the script prints the resistance of each net's tracks from their length, width and the kit's sheet resistance, and fails when an arm of ``gain_network`` reaches 100 ohm (0.1 % of R1) or the arms differ by more than 10 ohm. ``tests/test_layout.py`` recomputes every centroid from a flat extraction of the drawn cells.
+
+.. list-table:: Drawn cells, printed by ``layout/core.tcl`` and ``signoff run`` at commit a470191
+   :header-rows: 1
+
+   * - Cell
+     - Inner grid
+     - Sites with dummy ring
+     - Units
+     - Area (um²)
+     - Track resistance
+   * - gain_network
+     - 5 x 5
+     - 49
+     - 18
+     - 29,985
+     - 48.8 ohm arm n, 48.6 ohm arm p
+   * - ladder_array
+     - 5 x 11
+     - 91
+     - 53
+     - 72,154
+     - 81.1 ohm on ``vtrim`` at most
+
+.. figure:: gain_network_layout.png
+
+   ``gain_network``, drawn by ``scripts/layout_png.py`` from the GDS: poly, li, metal1, metal2 tracks and metal3 spines.
+
+.. figure:: ladder_array_layout.png
+
+   ``ladder_array``, drawn the same way.
+
 Results
 -------
 
-The figures over corners and mismatch are in the table of the README, which is generated from the last whole sign-off run and names it. Until the core is drawn, the rows that call for the extracted network are met on schematic resistor cells only.
+The figures over corners and mismatch are in the table of the README, which is generated from the last whole sign-off run and names it. Until ``signoff/snapina.toml`` gives the drawn cells their layout, the rows that call for the extracted network are met on schematic resistor cells only. The configurations of the drawn cells alone passed at commit a470191: the ratio R2/R1 of each arm lay between 19.927 and 20.036, and the DNL of the array reached at most 0.2415 LSB, both over 30 samples at tt on the extracted netlists.
 
 Curves
 ------
