@@ -7,9 +7,12 @@ LEAVES := bias_ref ota input_switch strongarm ladder_switch
 GENERATED := gain_network ladder_array
 NETLISTS := $(addprefix $(BUILD)/,$(addsuffix .spice,$(LEAVES) $(GENERATED)))
 
-.PHONY: all setup netlists generated regenerate logic test check signoff clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
-all: netlists logic generated
+.PHONY: all setup netlists generated regenerate logic layout layout-png test check signoff clean
+
+all: netlists logic generated layout
 
 # python packages that the allocation and the measurements import
 setup:
@@ -37,6 +40,16 @@ $(BUILD)/%.spice: cells/generated/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(BUILD) $<
 	test -s $@
 
+# both drawn cells, .mag and GDS under build/layout
+layout: build/layout/ladder_array.gds
+
+build/layout/ladder_array.gds: layout/core.tcl cells/generated/gain_network.sch cells/generated/ladder_array.sch
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+
+# the committed doc/*_layout.png
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py
+
 logic: $(BUILD)/sar_logic.spice
 
 $(BUILD)/sar_logic.json: rtl/sar_logic.sv scripts/synth_logic.tcl
@@ -49,15 +62,15 @@ $(BUILD)/sar_logic.spice: $(BUILD)/sar_logic.json scripts/logic_netlist.py
 test:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs even when an earlier one fails
+# every configuration, each run whole; one that fails does not stop the others
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: all
 	$(PYTHON) -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build
