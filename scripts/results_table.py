@@ -32,11 +32,29 @@ def netlists_by_about(values_path, limits):
 
 def row_abouts(config_paths):
     import tomllib
-    abouts = {}
+    abouts, benches = {}, {}
     for path in config_paths:
         for row in tomllib.loads(Path(path).read_text()).get("spec", []):
             abouts[row["name"]] = row.get("about", row["name"])
-    return abouts
+            benches[abouts[row["name"]]] = row["figure"].split(".")[0]
+    return abouts, benches
+
+
+def extracted_in_bench(folder, bench):
+    """Drawn cells whose extracted netlist the bench's decks instantiate.
+
+    signoff labels every row of a configuration of kind models 'schematic', even where
+    a cell with a layout was simulated from its extraction, so the decks are read instead.
+    """
+    extracted = {path.name[:-len(".spice")] for path in (folder / "netlists").glob("*.spice")
+                 if not path.name.endswith(".schematic.spice")}
+    used = set()
+    for deck in (folder / "spec" / bench).glob("*/run.sp"):
+        for line in deck.read_text().splitlines():
+            words = [word for word in line.split() if "=" not in word]
+            if words and words[0][0] in "xX" and words[-1] in extracted:
+                used.add(words[-1])
+    return sorted(used)
 
 
 def bench_seconds(spec_folder):
@@ -100,9 +118,13 @@ def render(run_folders, run_name):
         report = json.loads((folder / "report.json").read_text())
         verdicts.append(f"`{name}` `SIGNOFF {report['verdict'].upper()}`")
         configs = [f"signoff/{name}.limits.toml", f"signoff/{name}.toml"]
-        kinds = netlists_by_about(folder / "spec" / "values.csv", row_abouts(configs))
+        abouts, benches = row_abouts(configs)
+        kinds = netlists_by_about(folder / "spec" / "values.csv", abouts)
         for row in beside_supply(read_table(folder / "spec" / "table.md")):
             kind = kinds.get(row["about"], "not measured")
+            drawn = extracted_in_bench(folder, benches[row["about"]]) if kind == "schematic" else []
+            if drawn:
+                kind = "schematic, extracted " + " and ".join(drawn)
             rows.append(f"| {row['about']} | {row['limit']} | {row['worst']} | {row['unit']} | "
                         f"{row['where']} | {row['status']} | {kind} |")
     lines = [
