@@ -49,7 +49,7 @@ Slow search benches at slow_cold
    ``gain`` and ``cmrr`` at slow_cold took 11.0 s and 10.8 s with eight runs sharing the cores, over the 10 s line for a DC bench. Every operating point of the closed-loop amplifier needs gmin stepping there. The search now sums the code from the kept bits instead of running a ninth operating point, and each bench sweeps all its common modes and levels in one nested sweep, so that only its first point starts cold. Alone the ``gain`` deck went from 7.2 s to 6.1 s at slow_cold, but under the load of a whole run the two benches still took 12.2 s and 11.2 s, so the line stays in ``signoff/pending``. A first try wrote each level of the nested sweep from sliced vectors, and ngspice's ``wrdata`` then wrote unset memory after the slice's end; the whole nested sweep now goes into one file, which ``measure.cmrr`` splits where the common mode starts again.
 
 StrongARM decisions moved by the integration error
-   In ``top`` the search kept code 128 at tt with ``out`` 0.66 mV below ``vref`` and rejected code 127 at fast_hot with ``out`` 0.89 mV above it, as if the latch's trip point moved by more than 1.5 mV between corners. The ``latch`` bench finds no such offset: its trip point is +0.03 mV at tt, slow_cold and fast_hot (commit 5519233, reltol 1e-4), and the same at reltol 1e-5. The same deck without its ``.options`` line, at ngspice's default reltol of 1e-3, reports +2.16 mV at tt, +0.09 mV at slow_cold and -2.97 mV at fast_hot. A slow ramp of the latch alone in 0.24 mV steps at the default tolerance decided against its input anywhere from -1.88 mV to +1.88 mV at fast_hot, and at reltol 1e-4 the same ramp in 0.06 mV steps is monotonic at every corner.
+   In ``top`` the search kept code 128 at tt with ``out`` 0.66 mV below ``vref`` and rejected code 127 at fast_hot with ``out`` 0.89 mV above it, as if the latch's trip point moved by more than 1.5 mV between corners. The ``latch`` bench finds no such offset: its trip point is +0.03 mV at tt, slow_cold and fast_hot (commit 5519233, reltol 1e-4), and the same at reltol 1e-5. The same deck without its ``.options`` line, at ngspice's default reltol of 1e-3, reports +2.16 mV at tt, +0.09 mV at slow_cold and -2.97 mV at fast_hot. A slow ramp of the latch alone in 0.24 mV steps at the default tolerance decided against its input anywhere from -1.88 mV to +1.88 mV at fast_hot, and at reltol 1e-4 the same ramp in 0.06 mV steps is monotonic at every corner. Kickback through the input filters is not the cause either, because the trip point stays within 0.035 mV of zero at tt and fast_hot when the source resistance of ``inp`` in the bench is 100 ohm or 100 kohm instead of 10 kohm.
 
    The decisions move with the integration error because the latch resolves slowly. At the clock edge the gate charge of the 0.5/20 tail lifts the tail node above the input gates, the pair's channel charge then drives ``xa`` and ``xb`` 0.5 V above ``vdd`` into the junctions of the precharge devices, and ``outa`` and ``outb`` fall together to about 1 V with a few millivolts between them before they part, about 150 ns after the edge. A copy of ``top`` with reltol 1e-4 ends at code 127 at tt (104.2 uV after calibration) and fast_hot (44.3 uV), and at code 128 at slow_cold (53.9 uV), each time with the residual between 0 and 1 LSB above the trip point, as the search intends. The ``latch`` bench runs at reltol 1e-4. ``top`` and ``ramp`` still run at the default tolerance, so their last decisions can be wrong within about 3 mV at the latch (150 uV at the input).
 
