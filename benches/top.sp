@@ -3,6 +3,10 @@
 .include $ROOT/cells/snapina.spice
 .include $ROOT/build/netlist/sar_logic.spice
 
+* the StrongARM resolves over about 150 ns, and at the default reltol of 1e-3 the
+* integration error flips its decisions within about 3 mV of its trip point
+.options reltol=1e-4
+
 * supply ramps in 20 us, so every latch powers up resolved
 vsupply vdd 0 pwl(0 0 20u {vdd})
 vreference vref_source 0 0.9
