@@ -5,6 +5,10 @@
 .include $ROOT/benches/amp_fixture.spice
 .csparam vhi={vdd}
 
+* a code of 0 to 255 holds the trim there instead of searching
+.param trim_hold=-1
+.csparam hold={trim_hold}
+
 .control
 set num_threads=1
 set numdgt=10
@@ -14,15 +18,27 @@ set numdgt=10
 alter vb7 dc = 0
 let code = 0
 let weight = 128
-foreach bit vb7 vb6 vb5 vb4 vb3 vb2 vb1 vb0
-  alter $bit dc = $&vhi
-  op
-  if v(out) lt v(vref)
-    alter $bit dc = 0
-  else
-    let code = code + weight
+if hold lt 0
+  foreach bit vb7 vb6 vb5 vb4 vb3 vb2 vb1 vb0
+    alter $bit dc = $&vhi
+    op
+    if v(out) lt v(vref)
+      alter $bit dc = 0
+    else
+      let code = code + weight
+    end
+    let weight = weight / 2
   end
-  let weight = weight / 2
+else
+  let rest = hold
+  foreach bit vb7 vb6 vb5 vb4 vb3 vb2 vb1 vb0
+    if rest ge weight
+      alter $bit dc = $&vhi
+      let rest = rest - weight
+      let code = code + weight
+    end
+    let weight = weight / 2
+  end
 end
 print code
 
