@@ -7,7 +7,7 @@ LEAVES := bias_ref ota input_switch strongarm ladder_switch
 GENERATED := gain_network ladder_array
 NETLISTS := $(addprefix $(BUILD)/,$(addsuffix .spice,$(LEAVES) $(GENERATED)))
 
-.PHONY: all netlists generated regenerate logic test check signoff clean
+.PHONY: all netlists generated regenerate logic test check signoff crossings clean
 
 all: netlists logic generated
 
@@ -51,6 +51,10 @@ signoff: all
 check: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/snapina.toml
+
+# block benches at the crossings beyond the sign-off corners, outside CI
+crossings: all
+	$(PYTHON) scripts/crossings.py -j 2
 
 clean:
 	rm -rf build
