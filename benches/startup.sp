@@ -4,6 +4,10 @@
 .include $ROOT/build/netlist/sar_logic.spice
 .param ramp=100u
 
+* gear integration, because under trapezoidal the supply current of case a rings from one
+* time point to the next after the en edge at ff, 1.98 V, -40 C, and never enters its 10 % band
+.option method=gear
+
 * case a: supply up in 20 us, en steps at 300 us
 vsupply_a vdd_a 0 pwl(0 0 20u {vdd})
 vreference_a vref_source_a 0 0.9
