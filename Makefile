@@ -47,10 +47,12 @@ test:
 
 signoff: all
 	signoff run signoff/snapina.toml
+	signoff run signoff/crossings.toml
 
 check: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/snapina.toml
+	signoff run signoff/crossings.toml
 
 # block benches at the crossings beyond the sign-off corners, outside CI
 crossings: all

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and again for the cases below marked R. Each finding that held is listed with the run or test that covers it. Runs named "crossing" are planned block runs at the corners that the specification's ranges allow beyond the three sign-off corners. They are not part of CI and have not been run yet, so they stand in ``signoff/pending``.
+The plan was reviewed before any circuit was drawn, and again for the cases below marked R. Each finding that held is listed with the run or test that covers it. Runs named "crossing" are block runs at the corners that the specification's ranges allow beyond the three sign-off corners. They are not part of CI. ``make crossings`` runs them and writes their table into ``doc/crossings.rst``, and a case that failed there is kept as a row of ``signoff/crossings.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was drawn, and again for the cases belo
      - A trim pair with its own tail holds 8 mV of trim with a gm that follows the main tail, so the calibrated offset moves 240 uV from 0.03 to 0.33 V of OTA input at slow_cold (62 dB).
      - serious
      - The trim tail mirrors the main tail, the input pair keeps at least 150 mV on its tail at 0.33 V at slow_cold, and ``cmrr`` runs at the calibrated code.
-     - ``cmrr``, ``cmrr_mismatch``; crossing run of ``cmrr`` at slow_cold (planned)
+     - ``cmrr``, ``cmrr_mismatch``; crossing runs of ``cmrr`` at slow_cold with the trim held at codes 0 and 255
    * - O3
      - With ``vtrim`` on the non-inverting trim gate a higher code raises ``out``, every trial bit is kept and the code ends at 255.
      - minor
@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was drawn, and again for the cases belo
      - At 85 C, 1.62 V and ``out`` = 1.5 V the output PMOS has 120 mV of Vsd and the loop gain falls by about 13 dB, giving 0.6 % gain error in the top segment.
      - serious
      - Open-loop gain of at least 86 dB is required there, which is met by first-stage gain rather than by the output device.
-     - ``stability`` prints the loop gain at ``out`` = 1.5 V; crossing run of ``gain`` and ``stability`` at ff, 1.62 V, 85 C (planned)
+     - ``stability`` prints the loop gain at ``out`` = 1.5 V; crossing runs of ``gain`` and ``stability`` at ff, 1.62 V, 85 C, where ``stability`` also holds the loop gain to 86 dB
    * - L3
      - ``done`` on the edge where cal falls hands the ADC an ``out`` that is still slewing 0.5 V with a 17 us time constant.
      - serious
@@ -76,7 +76,7 @@ The plan was reviewed before any circuit was drawn, and again for the cases belo
      - The ladder switches run from ``vref`` and the regular PMOS threshold exceeds 0.9 V at slow_cold.
      - serious
      - The ladder switches are lvt devices with equal NMOS and PMOS on-resistance.
-     - ``ladder`` at slow_cold
+     - ``ladder`` at slow_cold; crossing runs of ``ladder`` at sf and fs, 1.62 V, -40 C and 85 C
    * - R1
      - With ``en`` tied high and a 10 ms ramp at slow_cold, ``ready`` rises near 1.05 V while the OTA needs 1.29 V, so the first bits are decided on a starved OTA and a code near full scale is kept.
      - serious

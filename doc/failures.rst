@@ -47,3 +47,6 @@ StrongARM kickback
 
 Slow search benches at slow_cold
    ``gain`` and ``cmrr`` at slow_cold took 11.0 s and 10.8 s with eight runs sharing the cores, over the 10 s line for a DC bench. Every operating point of the closed-loop amplifier needs gmin stepping there. The search now sums the code from the kept bits instead of running a ninth operating point, and each bench sweeps all its common modes and levels in one nested sweep, so that only its first point starts cold. Alone the ``gain`` deck went from 7.2 s to 6.1 s at slow_cold, but under the load of a whole run the two benches still took 12.2 s and 11.2 s, so the line stays in ``signoff/pending``. A first try wrote each level of the nested sweep from sliced vectors, and ngspice's ``wrdata`` then wrote unset memory after the slice's end; the whole nested sweep now goes into one file, which ``measure.cmrr`` splits where the common mode starts again.
+
+Supply current ringing in the start-up bench
+   In the crossing runs of commit 2b89297 the ``startup`` bench gave no figure at ff, 1.98 V and -40 C. After the ``en`` edge of case a, the supply current alternated between 1.65 uA and 6.83 uA from one time point to the next about its settled 4.24 uA, so it never entered its 10 % band and the measure of the start found nothing. This was trapezoidal ringing in ngspice and not the circuit, because with Gear integration the same deck settles smoothly to 4.24 uA and starts in 14.4 us. The bench now uses Gear integration (commit ca513c6). The ringing had also delayed the last entry into the band at the sign-off corners, where ``start_us`` went from 26.1, 24.6 and 18.9 us to 16.3, 19.3 and 13.9 us at tt, slow_cold and fast_hot in ``signoff sim`` runs of the decks of the two commits. The case is kept as the row ``bias_start_fast_cold`` of ``signoff/crossings.toml``.

@@ -94,10 +94,13 @@ def collect(rows, bench, crossing, returncode):
             failed = True
             found = {"Limit": "", "Worst": "", "Status": f"no figure, see {folder / 'sim.log'}"}
         unit = found.get("Unit", row.get("unit", ""))
+        limit = f"{found['Limit']} {unit}".strip()
+        if found["Limit"] == "no limit" or not found["Limit"]:
+            limit = found["Limit"] or "none"
         lines.append({
             "bench": bench,
             "figure": row["figure"].split(".", 1)[1],
-            "limit": f"{found['Limit']} {unit}".strip(),
+            "limit": limit,
             "crossing": crossing,
             "worst": found["Worst"],
             "status": found["Status"],

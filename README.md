@@ -82,7 +82,13 @@ The tests, which CI runs (`.ci/run` installs the packages first):
 make check
 ```
 
-`make check` builds every netlist, the synthesised logic and the generated cells, runs pytest on the measurement code and the allocation, and then `signoff run signoff/snapina.toml`. What is not met or not built yet is listed in `signoff/pending`.
+`make check` builds every netlist, the synthesised logic and the generated cells, runs pytest on the measurement code and the allocation, and then `signoff run` on `signoff/snapina.toml` and on `signoff/crossings.toml`, which holds the cases kept from the crossing runs. What is not met or not built yet is listed in `signoff/pending`.
+
+The crossing runs are not part of CI. They run each block's shortest bench once at the crossings of process, supply, temperature and passives beyond the three sign-off corners (corners in `crossings/crossings.toml`, benches in `scripts/crossings.py`), on two cores in about 4 minutes, and write `doc/crossings.rst` from a clean checkout:
+
+```
+make crossings
+```
 
 The datasheet's plots are drawn from a finished run by `scripts/plots.py`, which needs matplotlib (not part of CI):
 
