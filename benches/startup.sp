@@ -61,6 +61,19 @@ print ready_trip_v start_ramp_us
 let last = length(v(done_b)) - 1
 let reset_held = (v(xcase_b.trim7)[last] gt 0.9) * (v(xcase_b.trim6)[last] lt 0.5) * (v(xcase_b.trim0)[last] lt 0.5) * (v(xcase_b.cal)[last] gt 0.9) * (v(done_b)[last] lt 0.5)
 print reset_held
+
+* ready must rise exactly once in the ramp above 1 V of supply; below that the cells do not
+* work yet at the cold corners, and ready floats near half the supply
+let high = (v(vdd_b) gt 1) * (v(xcase_b.ready) gt 0.5*v(vdd_b))
+let ready_rises = 0
+let index = 1
+while index lt length(high)
+  if high[index] gt high[index-1]
+    let ready_rises = ready_rises + 1
+  end
+  let index = index + 1
+end
+print ready_rises
 let start_us = start_en_us
 if start_ramp_us gt start_us
   let start_us = start_ramp_us

@@ -17,7 +17,7 @@ T {current detector: c falls once the half-unit sink (two 2/8\nin series) outwei
 T {supply detector: trips at vdd = V(v1) + |Vgs| of MD1,
 1.21 to 1.56 V over the corners; MD4 keeps the second
 sink on until the trip, meant as hysteresis} 700 -900 0 0 0.2 0.2 {}
-T {ready = en and both current flags and supply (NOR of the low-true flags)} 700 -160 0 0 0.2 0.2 {}
+T {flag = en and both current flags and supply (NOR of the low-true flags)} 700 -160 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -1200 -860 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -1200 -830 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -1200 -800 0 0 {name=p3 lab=en}
@@ -276,7 +276,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1100 100 0 0 {name=MR3 W=0.42 L=0.5 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1120 130 0 1 {name=l135 lab=ready}
+C {devices/lab_pin.sym} 1120 130 0 1 {name=l135 lab=flag}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l136 lab=enb}
 C {devices/lab_pin.sym} 1120 70 0 1 {name=l137 lab=r3}
 C {devices/lab_pin.sym} 1120 100 0 1 {name=l138 lab=vdd}
@@ -284,7 +284,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1300 200 0 0 {name=MR4 W=0.42 L=0.5 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1320 170 0 1 {name=l139 lab=ready}
+C {devices/lab_pin.sym} 1320 170 0 1 {name=l139 lab=flag}
 C {devices/lab_pin.sym} 1280 200 0 0 {name=l140 lab=c}
 C {devices/lab_pin.sym} 1320 230 0 1 {name=l141 lab=vss}
 C {devices/lab_pin.sym} 1320 200 0 1 {name=l142 lab=vss}
@@ -292,7 +292,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MR5 W=0.42 L=0.5 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 170 0 1 {name=l143 lab=ready}
+C {devices/lab_pin.sym} 1520 170 0 1 {name=l143 lab=flag}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l144 lab=db}
 C {devices/lab_pin.sym} 1520 230 0 1 {name=l145 lab=vss}
 C {devices/lab_pin.sym} 1520 200 0 1 {name=l146 lab=vss}
@@ -300,7 +300,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1700 200 0 0 {name=MR6 W=0.42 L=0.5 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1720 170 0 1 {name=l147 lab=ready}
+C {devices/lab_pin.sym} 1720 170 0 1 {name=l147 lab=flag}
 C {devices/lab_pin.sym} 1680 200 0 0 {name=l148 lab=enb}
 C {devices/lab_pin.sym} 1720 230 0 1 {name=l149 lab=vss}
 C {devices/lab_pin.sym} 1720 200 0 1 {name=l150 lab=vss}
@@ -364,7 +364,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1900 200 0 0 {name=MR8 W=0.42 L=0.5 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1920 170 0 1 {name=l194 lab=ready}
+C {devices/lab_pin.sym} 1920 170 0 1 {name=l194 lab=flag}
 C {devices/lab_pin.sym} 1880 200 0 0 {name=l195 lab=ab}
 C {devices/lab_pin.sym} 1920 230 0 1 {name=l196 lab=vss}
 C {devices/lab_pin.sym} 1920 200 0 1 {name=l197 lab=vss}
@@ -392,7 +392,7 @@ C {devices/lab_pin.sym} 1500 -830 0 1 {name=l205 lab=vss}
 C {devices/capa.sym} 1600 -860 0 0 {name=Cw_vbn m=1 value=14f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1600 -890 0 1 {name=l206 lab=vbn}
 C {devices/lab_pin.sym} 1600 -830 0 1 {name=l207 lab=vss}
-C {devices/capa.sym} 1700 -860 0 0 {name=Cw_ready m=1 value=6f footprint=1206 device="wire load"}
+C {devices/capa.sym} 1700 -860 0 0 {name=Cw_ready m=1 value=4f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1700 -890 0 1 {name=l208 lab=ready}
 C {devices/lab_pin.sym} 1700 -830 0 1 {name=l209 lab=vss}
 C {devices/capa.sym} 1800 -860 0 0 {name=Cw_y1 m=1 value=2f footprint=1206 device="wire load"}
@@ -455,3 +455,139 @@ C {devices/lab_pin.sym} 2200 -430 0 1 {name=l307 lab=vss}
 C {devices/capa.sym} 2300 -460 0 0 {name=Cw_r3 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 2300 -490 0 1 {name=l308 lab=r3}
 C {devices/lab_pin.sym} 2300 -430 0 1 {name=l309 lab=vss}
+T {ready filter: r starts at zero and is charged by one vbn unit mirrored up, so
+flag must stay high for about 4 us, with the reference carrying current, before
+ready rises; it falls at once. The kick couples c low for under 1 us in a supply
+ramp while a is high, which flag alone passed on} 2100 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 100 0 0 {name=MF7 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 70 0 1 {name=l401 lab=vdd}
+C {devices/lab_pin.sym} 2080 100 0 0 {name=l402 lab=flag}
+C {devices/lab_pin.sym} 2120 130 0 1 {name=l403 lab=flagb}
+C {devices/lab_pin.sym} 2120 100 0 1 {name=l404 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=MF8 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 270 0 1 {name=l405 lab=flagb}
+C {devices/lab_pin.sym} 2080 300 0 0 {name=l406 lab=flag}
+C {devices/lab_pin.sym} 2120 330 0 1 {name=l407 lab=vss}
+C {devices/lab_pin.sym} 2120 300 0 1 {name=l408 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 300 0 0 {name=MF1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2320 270 0 1 {name=l409 lab=r}
+C {devices/lab_pin.sym} 2280 300 0 0 {name=l410 lab=flagb}
+C {devices/lab_pin.sym} 2320 330 0 1 {name=l411 lab=vss}
+C {devices/lab_pin.sym} 2320 300 0 1 {name=l412 lab=vss}
+T {vbn unit, off once ready} 2480 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 100 0 0 {name=MF5 W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2520 70 0 1 {name=l413 lab=vdd}
+C {devices/lab_pin.sym} 2480 100 0 0 {name=l414 lab=p}
+C {devices/lab_pin.sym} 2520 130 0 1 {name=l415 lab=p}
+C {devices/lab_pin.sym} 2520 100 0 1 {name=l416 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 300 0 0 {name=MF2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2520 270 0 1 {name=l417 lab=p}
+C {devices/lab_pin.sym} 2480 300 0 0 {name=l418 lab=readyb}
+C {devices/lab_pin.sym} 2520 330 0 1 {name=l419 lab=n1}
+C {devices/lab_pin.sym} 2520 300 0 1 {name=l420 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 450 0 0 {name=MF3 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2520 420 0 1 {name=l421 lab=n1}
+C {devices/lab_pin.sym} 2480 450 0 0 {name=l422 lab=flag}
+C {devices/lab_pin.sym} 2520 480 0 1 {name=l423 lab=g1}
+C {devices/lab_pin.sym} 2520 450 0 1 {name=l424 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 600 0 0 {name=MF4 W=2 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2520 570 0 1 {name=l425 lab=g1}
+C {devices/lab_pin.sym} 2480 600 0 0 {name=l426 lab=vbn}
+C {devices/lab_pin.sym} 2520 630 0 1 {name=l427 lab=vss}
+C {devices/lab_pin.sym} 2520 600 0 1 {name=l428 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 100 0 0 {name=MF6 W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2720 70 0 1 {name=l429 lab=vdd}
+C {devices/lab_pin.sym} 2680 100 0 0 {name=l430 lab=p}
+C {devices/lab_pin.sym} 2720 130 0 1 {name=l431 lab=r}
+C {devices/lab_pin.sym} 2720 100 0 1 {name=l432 lab=vdd}
+T {weak keeper holds r once ready} 2880 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 100 0 0 {name=MK W=0.42 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2920 70 0 1 {name=l433 lab=vdd}
+C {devices/lab_pin.sym} 2880 100 0 0 {name=l434 lab=readyb}
+C {devices/lab_pin.sym} 2920 130 0 1 {name=l435 lab=r}
+C {devices/lab_pin.sym} 2920 100 0 1 {name=l436 lab=vdd}
+T {0.5 pF} 3080 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 300 0 0 {name=CF model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3100 270 0 1 {name=l437 lab=r}
+C {devices/lab_pin.sym} 3100 330 0 1 {name=l438 lab=vss}
+T {long inverter limits crowbar current on the slow edge of r} 3280 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 100 0 0 {name=MG1 W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3320 70 0 1 {name=l439 lab=vdd}
+C {devices/lab_pin.sym} 3280 100 0 0 {name=l440 lab=r}
+C {devices/lab_pin.sym} 3320 130 0 1 {name=l441 lab=readyb}
+C {devices/lab_pin.sym} 3320 100 0 1 {name=l442 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 300 0 0 {name=MG2 W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3320 270 0 1 {name=l443 lab=readyb}
+C {devices/lab_pin.sym} 3280 300 0 0 {name=l444 lab=r}
+C {devices/lab_pin.sym} 3320 330 0 1 {name=l445 lab=vss}
+C {devices/lab_pin.sym} 3320 300 0 1 {name=l446 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 100 0 0 {name=MG3 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3520 70 0 1 {name=l447 lab=vdd}
+C {devices/lab_pin.sym} 3480 100 0 0 {name=l448 lab=readyb}
+C {devices/lab_pin.sym} 3520 130 0 1 {name=l449 lab=ready}
+C {devices/lab_pin.sym} 3520 100 0 1 {name=l450 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 300 0 0 {name=MG4 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3520 270 0 1 {name=l451 lab=ready}
+C {devices/lab_pin.sym} 3480 300 0 0 {name=l452 lab=readyb}
+C {devices/lab_pin.sym} 3520 330 0 1 {name=l453 lab=vss}
+C {devices/lab_pin.sym} 3520 300 0 1 {name=l454 lab=vss}
+C {devices/capa.sym} 2400 -660 0 0 {name=Cw_flag m=1 value=7f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2400 -690 0 1 {name=l455 lab=flag}
+C {devices/lab_pin.sym} 2400 -630 0 1 {name=l456 lab=vss}
+C {devices/capa.sym} 2500 -660 0 0 {name=Cw_flagb m=1 value=3f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2500 -690 0 1 {name=l457 lab=flagb}
+C {devices/lab_pin.sym} 2500 -630 0 1 {name=l458 lab=vss}
+C {devices/capa.sym} 2600 -660 0 0 {name=Cw_r m=1 value=6f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2600 -690 0 1 {name=l459 lab=r}
+C {devices/lab_pin.sym} 2600 -630 0 1 {name=l460 lab=vss}
+C {devices/capa.sym} 2700 -660 0 0 {name=Cw_p m=1 value=3f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2700 -690 0 1 {name=l461 lab=p}
+C {devices/lab_pin.sym} 2700 -630 0 1 {name=l462 lab=vss}
+C {devices/capa.sym} 2800 -660 0 0 {name=Cw_n1 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2800 -690 0 1 {name=l463 lab=n1}
+C {devices/lab_pin.sym} 2800 -630 0 1 {name=l464 lab=vss}
+C {devices/capa.sym} 2900 -660 0 0 {name=Cw_g1 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2900 -690 0 1 {name=l465 lab=g1}
+C {devices/lab_pin.sym} 2900 -630 0 1 {name=l466 lab=vss}
+C {devices/capa.sym} 3000 -660 0 0 {name=Cw_readyb m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3000 -690 0 1 {name=l467 lab=readyb}
+C {devices/lab_pin.sym} 3000 -630 0 1 {name=l468 lab=vss}
