@@ -73,19 +73,21 @@ def run_one(bench, crossing, cores):
     folder.mkdir(parents=True, exist_ok=True)
     result = subprocess.run(command, capture_output=True, text=True)
     (folder / "sim.log").write_text(result.stdout + result.stderr)
-    return result.returncode
 
 
-def collect(rows, bench, crossing, returncode):
+def collect(rows, bench, crossing):
     """One line of the document for each row of the bench at this crossing."""
     folder = OUT / bench / crossing
     expected = bench_rows(rows, bench)
     if not expected:
         raise CrossingError(f"no row of {CONFIG} judges bench {bench}")
-    failed = returncode != 0
+
+    # signoff sim exits non-zero on a missed row too, so the table decides
+    failed = False
     try:
-        table = {} if failed else read_table(folder / "run" / "spec" / "table.md")
+        table = read_table(folder / "run" / "spec" / "table.md")
     except CrossingError:
+        table = {}
         failed = True
     lines = []
     for row in expected:
@@ -186,13 +188,13 @@ def main():
     # long runs first, so the two workers finish together
     order = sorted(jobs, key=lambda job: job[0] != "startup")
     with ThreadPoolExecutor(max_workers=cores) as pool:
-        codes = dict(zip(order, pool.map(lambda job: run_one(*job, 1), order)))
+        list(pool.map(lambda job: run_one(*job, 1), order))
 
     lines = []
     failures = []
     for job in jobs:
         try:
-            found, failed = collect(rows, *job, codes[job])
+            found, failed = collect(rows, *job)
         except CrossingError as error:
             sys.exit(f"crossings: {error}")
         lines += found
