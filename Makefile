@@ -10,7 +10,7 @@ NETLISTS := $(addprefix $(BUILD)/,$(addsuffix .spice,$(LEAVES) $(GENERATED)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all setup netlists generated regenerate logic layout layout-png test check signoff clean
+.PHONY: all setup netlists generated regenerate logic layout layout-png test check signoff crossings clean
 
 all: netlists logic generated layout
 
@@ -71,6 +71,10 @@ signoff: all
 check: all
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# block benches at the crossings beyond the sign-off corners, outside CI
+crossings: all
+	$(PYTHON) scripts/crossings.py -j 2
 
 clean:
 	rm -rf build

@@ -4,6 +4,10 @@
 .include $ROOT/build/netlist/sar_logic.spice
 .param ramp=100u
 
+* gear integration, because under trapezoidal the supply current of case a rings from one
+* time point to the next after the en edge at ff, 1.98 V, -40 C, and never enters its 10 % band
+.option method=gear
+
 * case a: supply up in 20 us, en steps at 300 us
 vsupply_a vdd_a 0 pwl(0 0 20u {vdd})
 vreference_a vref_source_a 0 0.9
@@ -57,6 +61,19 @@ print ready_trip_v start_ramp_us
 let last = length(v(done_b)) - 1
 let reset_held = (v(xcase_b.trim7)[last] gt 0.9) * (v(xcase_b.trim6)[last] lt 0.5) * (v(xcase_b.trim0)[last] lt 0.5) * (v(xcase_b.cal)[last] gt 0.9) * (v(done_b)[last] lt 0.5)
 print reset_held
+
+* ready must rise exactly once in the ramp above 1 V of supply; below that the cells do not
+* work yet at the cold corners, and ready floats near half the supply
+let high = (v(vdd_b) gt 1) * (v(xcase_b.ready) gt 0.5*v(vdd_b))
+let ready_rises = 0
+let index = 1
+while index lt length(high)
+  if high[index] gt high[index-1]
+    let ready_rises = ready_rises + 1
+  end
+  let index = index + 1
+end
+print ready_rises
 let start_us = start_en_us
 if start_ramp_us gt start_us
   let start_us = start_ramp_us
