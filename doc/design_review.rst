@@ -85,5 +85,60 @@ The plan was reviewed before any circuit was drawn, and again for the cases belo
    * - R2
      - The gain, CMRR and ladder rows call for the extracted resistor network, but the benches run on schematics, where 600 ohm of routing in one arm would go unseen (65.6 dB).
      - serious
-     - The benches instantiate ``gain_network`` and ``ladder_array`` as cells, so the extracted netlists replace the schematics once the core is drawn. Until then the rows stand in ``signoff/pending`` as schematic figures.
-     - ``gain``, ``cmrr``, ``ladder`` with the extracted core (not drawn yet)
+     - The benches instantiate ``gain_network`` and ``ladder_array`` as cells, and both cells are now drawn, so every bench that uses them simulates their extracted netlists.
+     - ``gain``, ``gain_mismatch``, ``cmrr``, ``cmrr_mismatch``, ``ladder_dnl``, ``ladder_dnl_mismatch`` on the extracted core
+   * - W1
+     - In ``top`` the search kept code 128 at tt with ``out`` 0.66 mV below ``vref`` and rejected code 127 at fast_hot with ``out`` 0.89 mV above it, as if the latch's trip point moved between corners, and the residual reached 170 uV at fast_hot.
+     - serious
+     - The ``latch`` bench puts the trip point at +0.03 mV at all three corners at reltol 1e-4 and 1e-5. The movement came from ngspice's default reltol of 1e-3 on a latch that resolves over about 150 ns, so ``top`` and ``ramp`` now run at reltol 1e-4. The residual is not centred on the trip point, because a static ladder offset acts in both modes alike and centring needs a ninth ladder section switched by ``cal`` (three units, one switch, 0.75 uA more from ``vref``), which is not built.
+     - ``latch_offset``, ``latch_offset_mismatch`` (rows of the project's own), ``offset_calibrated``; crossing runs of ``latch``
+   * - W2
+     - ``make`` runs ``scripts/allocate.py``, which imports numpy, and only ``.ci/run`` installed it, so the README's first command failed on a fresh machine.
+     - minor
+     - ``make setup`` installs ``requirements.txt``. The README's main-job command and ``.ci/run`` both call it.
+     - ``.ci/run`` in a fresh clone with an empty HOME
+   * - W3
+     - The current drawn from ``vref`` was in no results table.
+     - minor
+     - The ``ladder`` bench's ``iref_ua`` (mid-code) and ``iref_max_ua`` are stretch rows printed beside the supply row, which counts ``vdd`` alone.
+     - ``vref_current``, ``vref_current_max`` in the README's table
+   * - P1
+     - Six devices of ``ladder_array`` are a single tile and only one tile can sit at the centre, and on an even grid a device of an odd number of tiles cannot be centred.
+     - serious
+     - Both cells use odd grids with a ring of dummies. A device of an odd number of tiles takes a zero-sum triple in rows r, -r and 0, and the rest in point-symmetric pairs. Single tiles are placed by impact, ``series4`` at the centre, within a stated bound of 240 um.
+     - ``layout/core.tcl`` prints every centroid and exits non-zero on a broken bound; ``tests/test_layout.py`` recomputes the centroids from a flat extraction
+   * - P2
+     - One straight track per channel leaves units of a centred device open, since such a device spans rows that are not adjacent.
+     - serious
+     - Each net has a metal3 spine and a metal2 track in every channel where it has terminals. The arms of ``gain_network`` mirror about a centre column of dummies.
+     - LVS in ``signoff/gain_network.toml`` and ``signoff/ladder_array.toml``; the ``undersized_via`` fault, caught by LVS
+   * - P3
+     - A model that counts the trim from code 0 ends a sample with -2 mV of raw offset at code 0.
+     - serious
+     - The model counts the trim from code 128.
+     - not built yet (the model and its logic case at -2 mV)
+   * - P4
+     - The model's mismatch samples run at tt only, while fast_hot has the worst nominal residual.
+     - serious
+     - A row of the project's own holds the model's offset over 30 samples at slow_cold and fast_hot.
+     - not built yet (the model)
+   * - P5
+     - A model gain copied from the closed-loop gain bench would agree with the transistors whatever the model did.
+     - minor
+     - The model's gain comes from the network's ratio and the OTA's loop gain, each from its own block bench.
+     - not built yet (``model_agreement``)
+   * - P6
+     - Extraction is capacitance only, so track resistance in the gain network is in no simulation.
+     - minor
+     - A 0.1 % line in the gain budget. ``layout/core.tcl`` prints each net's track resistance and fails above 100 ohm an arm or 10 ohm between the arms.
+     - the script's print: 48.78 ohm and 48.60 ohm for the two arms (``make layout``)
+   * - P7
+     - The flow signs off a netlist with tree and hold buffers that ``top`` never simulates.
+     - minor
+     - The reset test also runs on the flow's final netlist.
+     - not built yet (``logic_reset``, ``flow_routed``)
+   * - P8
+     - Once the core is drawn the noise bench runs on its extracted cells, while the row asks for the schematic.
+     - minor
+     - Extraction adds only capacitance. The README's table names the netlists that each row's bench used.
+     - the "From" column of the README's table

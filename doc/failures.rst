@@ -57,9 +57,9 @@ Ladder units left open on ``vss``
 StrongARM decisions moved by the integration error
    In ``top`` the search kept code 128 at tt with ``out`` 0.66 mV below ``vref`` and rejected code 127 at fast_hot with ``out`` 0.89 mV above it, as if the latch's trip point moved by more than 1.5 mV between corners. The ``latch`` bench finds no such offset: its trip point is +0.03 mV at tt, slow_cold and fast_hot (commit 5519233, reltol 1e-4), and the same at reltol 1e-5. The same deck without its ``.options`` line, at ngspice's default reltol of 1e-3, reports +2.16 mV at tt, +0.09 mV at slow_cold and -2.97 mV at fast_hot. A slow ramp of the latch alone in 0.24 mV steps at the default tolerance decided against its input anywhere from -1.88 mV to +1.88 mV at fast_hot, and at reltol 1e-4 the same ramp in 0.06 mV steps is monotonic at every corner. Kickback through the input filters is not the cause either, because the trip point stays within 0.035 mV of zero at tt and fast_hot when the source resistance of ``inp`` in the bench is 100 ohm or 100 kohm instead of 10 kohm.
 
-   The decisions move with the integration error because the latch resolves slowly. At the clock edge the gate charge of the 0.5/20 tail lifts the tail node above the input gates, the pair's channel charge then drives ``xa`` and ``xb`` 0.5 V above ``vdd`` into the junctions of the precharge devices, and ``outa`` and ``outb`` fall together to about 1 V with a few millivolts between them before they part, about 150 ns after the edge. A copy of ``top`` with reltol 1e-4 ends at code 127 at tt (104.2 uV after calibration) and fast_hot (44.3 uV), and at code 128 at slow_cold (53.9 uV), each time with the residual between 0 and 1 LSB above the trip point, as the search intends. The ``latch`` bench runs at reltol 1e-4. ``top`` and ``ramp`` still run at the default tolerance, so their last decisions can be wrong within about 3 mV at the latch (150 uV at the input).
+   The decisions move with the integration error because the latch resolves slowly. At the clock edge the gate charge of the 0.5/20 tail lifts the tail node above the input gates, the pair's channel charge then drives ``xa`` and ``xb`` 0.5 V above ``vdd`` into the junctions of the precharge devices, and ``outa`` and ``outb`` fall together to about 1 V with a few millivolts between them before they part, about 150 ns after the edge. A copy of ``top`` with reltol 1e-4 ends at code 127 at tt (104.2 uV after calibration) and fast_hot (44.3 uV), and at code 128 at slow_cold (53.9 uV), each time with the residual between 0 and 1 LSB above the trip point, as the search intends. The ``latch``, ``top`` and ``ramp`` benches now run at reltol 1e-4, which doubles the time of ``top`` to about 110 s a corner. The residual of ``offset_calibrated`` then reads 104.2 uV at tt instead of 33.2 uV, because the earlier figure came from a wrong last decision that happened to help.
 
-   A 1/0.15 tail decides within 6 ns and trips within 0.25 mV of zero at every corner at either tolerance. In ``top`` at the default tolerance, however, it let the logic's ``phase`` flip-flop change state on a falling clock edge at fast_hot, and the search ended at code 63. At reltol 1e-4 it gives the same codes and residuals as the 0.5/20 tail, so the 0.5/20 tail stays until the whole-circuit benches run at that tolerance.
+   A 1/0.15 tail decides within 6 ns and trips within 0.25 mV of zero at every corner at either tolerance. In ``top`` at the default tolerance, however, it let the logic's ``phase`` flip-flop change state on a falling clock edge at fast_hot, and the search ended at code 63. At reltol 1e-4 it gives the same codes and residuals as the 0.5/20 tail. The 0.5/20 tail stays, because its offset over mismatch is characterised and the short tail's is not.
 
 Supply current ringing in the start-up bench
    In the crossing runs of commit 2b89297 the ``startup`` bench gave no figure at ff, 1.98 V and -40 C. After the ``en`` edge of case a, the supply current alternated between 1.65 uA and 6.83 uA from one time point to the next about its settled 4.24 uA, so it never entered its 10 % band and the measure of the start found nothing. This was trapezoidal ringing in ngspice and not the circuit, because with Gear integration the same deck settles smoothly to 4.24 uA and starts in 14.4 us. The bench now uses Gear integration (commit ca513c6). The ringing had also delayed the last entry into the band at the sign-off corners, where ``start_us`` went from 26.1, 24.6 and 18.9 us to 16.3, 19.3 and 13.9 us at tt, slow_cold and fast_hot in ``signoff sim`` runs of the decks of the two commits. The case is kept as the row ``bias_start_fast_cold`` of ``signoff/crossings.toml``.
