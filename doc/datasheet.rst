@@ -143,7 +143,7 @@ Each net has a metal2 track in the channel below every tile row where it has ter
 Results
 -------
 
-The figures over corners and mismatch are in the table of the README, which is generated from the last whole sign-off run and names it. Until ``signoff/snapina.toml`` gives the drawn cells their layout, the rows that call for the extracted network are met on schematic resistor cells only. The configurations of the drawn cells alone passed at commit a470191: the ratio R2/R1 of each arm lay between 19.927 and 20.036, and the DNL of the array reached at most 0.2415 LSB, both over 30 samples at tt on the extracted netlists.
+The figures over corners and mismatch are in the table of the README, which is generated from the last whole sign-off run and names it. Every bench that instantiates ``gain_network`` or ``ladder_array`` simulates their extracted netlists, with the other blocks as schematics. The configurations of the drawn cells alone passed at commit a470191: the ratio R2/R1 of each arm lay between 19.927 and 20.036, and the DNL of the array reached at most 0.2415 LSB, both over 30 samples at tt on the extracted netlists.
 
 Curves
 ------
