@@ -149,7 +149,9 @@ def write_document(corners, lines, commit, date, failures):
         "",
         f"This file was written by ``scripts/crossings.py`` (``make crossings``) from the runs of commit"
         f" {commit} on {date}, one ``signoff sim`` run for each bench and crossing. The worst value is"
-        " the worst of every figure that the bench printed there, and the status is signoff's.",
+        " the worst of every figure that the bench printed there, and the status is signoff's. signoff"
+        " words every status of a configuration of kind models as on the schematic, but the drawn"
+        " ``gain_network`` and ``ladder_array`` were simulated from their extraction in every bench that uses them.",
         "",
         "Crossings",
         "---------",
