@@ -148,7 +148,7 @@ The figures over corners and mismatch are in the table of the README, which is g
 Curves
 ------
 
-Both plots are drawn by ``scripts/plots.py`` from the CI run of commit 7126636 on 2026-12-23, on schematic netlists at the typical corner.
+Both plots are drawn by ``scripts/plots.py`` from the CI run of commit db1007e on 2026-12-24 at the typical corner, with the drawn core extracted and the other blocks as schematics.
 
 .. figure:: calibration_tt.png
 

@@ -76,13 +76,17 @@ def bench_seconds(spec_folder):
 def render_times(run_folders):
     times = {}
     for folder in run_folders:
-        times.update(bench_seconds(folder / "spec"))
-    corners = ["tt", "slow_cold", "fast_hot", "mismatch"]
+        for bench, found in bench_seconds(folder / "spec").items():
+            label = bench if folder.name == "snapina" else f"{bench} ({folder.name})"
+            times[label] = found
+    sign_off = ["tt", "slow_cold", "fast_hot"]
+    others = sorted({where for found in times.values() for where in found} - set(sign_off) - {"mismatch"})
+    corners = sign_off + others + ["mismatch"]
     lines = [
         "",
         "Wall time of each bench run in seconds, from the deck that `signoff` wrote to the last line of its "
         "logs, with the runs sharing the machine's cores as `signoff run` schedules them; mismatch gives the "
-        "least and greatest over its samples.",
+        "least and greatest over its samples. A bench of another configuration than `snapina` names it.",
         "",
         "| Bench | " + " | ".join(corners) + " |",
         "|---|" + "---|" * len(corners),
@@ -117,7 +121,9 @@ def render(run_folders, run_name):
         name = folder.name
         report = json.loads((folder / "report.json").read_text())
         verdicts.append(f"`{name}` `SIGNOFF {report['verdict'].upper()}`")
-        configs = [f"signoff/{name}.limits.toml", f"signoff/{name}.toml"]
+        # a configuration of the project's own, such as crossings, has no locked limits file
+        limits = Path(f"signoff/{name}.limits.toml")
+        configs = ([limits] if limits.exists() else []) + [Path(f"signoff/{name}.toml")]
         abouts, benches = row_abouts(configs)
         kinds = netlists_by_about(folder / "spec" / "values.csv", abouts)
         for row in beside_supply(read_table(folder / "spec" / "table.md")):
