@@ -145,6 +145,33 @@ Results
 
 The figures over corners and mismatch are in the table of the README, which is generated from the last whole sign-off run and names it. Every bench that instantiates ``gain_network`` or ``ladder_array`` simulates their extracted netlists, with the other blocks as schematics. The configurations of the drawn cells alone passed at commit a470191: the ratio R2/R1 of each arm lay between 19.927 and 20.036, and the DNL of the array reached at most 0.2415 LSB, both over 30 samples at tt on the extracted netlists.
 
+The rows that call for the extracted network moved as follows when the drawn core replaced the schematic resistor cells. The mismatch samples are not the same draws in the two runs, because the extracted netlists order their instances differently and carry the dummy tiles.
+
+.. list-table:: Schematic cells (CI run of commit 6ed7546) against the extracted core (CI run of commit db1007e)
+   :header-rows: 1
+
+   * - Row
+     - Schematic
+     - Extracted
+   * - Gain over the corners (V/V)
+     - 19.996 to 20.007
+     - 19.996 to 20.007
+   * - Gain over 30 samples (V/V)
+     - 19.953 to 20.068
+     - 19.948 to 20.055
+   * - CMRR, worst corner (dB)
+     - 106.6
+     - 106.6
+   * - CMRR, worst of 30 samples (dB)
+     - 73.06
+     - 76.46
+   * - Ladder DNL, worst corner (LSB)
+     - 0.0294
+     - 0.0293
+   * - Ladder DNL, worst of 30 samples (LSB)
+     - 0.189
+     - 0.272
+
 Curves
 ------
 
