@@ -64,13 +64,14 @@ test:
 
 # every configuration, each run whole; one that fails does not stop the others
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RUN_CONFIGS = status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 signoff: all
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	$(RUN_CONFIGS)
 
 check: all
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	$(RUN_CONFIGS)
 
 # block benches at the crossings beyond the sign-off corners, outside CI
 crossings: all

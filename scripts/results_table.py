@@ -116,7 +116,7 @@ def beside_supply(table):
 
 
 def render(run_folders, run_name):
-    verdicts, rows, times = [], [], []
+    verdicts, rows = [], []
     for folder in run_folders:
         name = folder.name
         report = json.loads((folder / "report.json").read_text())
