@@ -10,9 +10,9 @@ NETLISTS := $(addprefix $(BUILD)/,$(addsuffix .spice,$(LEAVES) $(GENERATED)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all setup netlists generated regenerate logic layout layout-png test check signoff crossings clean
+.PHONY: all setup netlists generated regenerate logic flow layout layout-png test check signoff crossings clean
 
-all: netlists logic generated layout
+all: netlists logic flow generated layout
 
 # python packages that the allocation and the measurements import
 setup:
@@ -58,6 +58,21 @@ $(BUILD)/sar_logic.json: rtl/sar_logic.sv scripts/synth_logic.tcl
 
 $(BUILD)/sar_logic.spice: $(BUILD)/sar_logic.json scripts/logic_netlist.py
 	$(PYTHON) scripts/logic_netlist.py $< -o $@
+
+# the stock OpenROAD flow, run afresh into build/flow whenever its inputs change
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/sar_logic/base
+FLOW_CORES ?= 2
+
+flow: $(FLOW_RESULTS)/6_final.gds
+
+$(FLOW_RESULTS)/6_final.gds: rtl/sar_logic.sv flow/config.mk flow/sar_logic.sdc flow/pad_tie.tcl flow/post_cts.tcl
+	rm -rf $(FLOW_WORK)
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) PDK_ROOT=$(PDK_ROOT) \
+	  DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath $(FLOW_WORK)) \
+	  FLOW_VARIANT=base NUM_CORES=$(FLOW_CORES) finish
+	test -s $@
 
 test:
 	$(PYTHON) -m pytest -q tests

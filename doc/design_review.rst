@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was drawn, and again for the cases belo
      - With ``en`` tied high through the supply ramp the logic powers up in an unknown state.
      - serious
      - ``bias_ref`` gives ``ready``, and the logic is reset asynchronously while ``en`` or ``ready`` is low, with a synchronised release.
-     - ``startup`` (ramp with ``en`` high, reset state checked with the clock held low)
+     - ``startup`` (ramp with ``en`` high, reset state checked with the clock held low), and ``logic_reset`` (Icarus, ``en`` low or ``ready`` low, clock running or held)
    * - L5
      - A smooth model comparator hands the logic a level between the rails, which reads as X.
      - minor
@@ -135,8 +135,8 @@ The plan was reviewed before any circuit was drawn, and again for the cases belo
    * - P7
      - The flow signs off a netlist with tree and hold buffers that ``top`` never simulates.
      - minor
-     - The reset test also runs on the flow's final netlist.
-     - not built yet (``logic_reset``, ``flow_routed``)
+     - The reset test also runs on the flow's final netlist, and conb_1 keeps a free site on either side at every legalisation.
+     - ``logic_reset`` (RTL, synthesised and final netlists), ``flow_routed`` (Magic DRC of the final GDS)
    * - P8
      - Once the core is drawn the noise bench runs on its extracted cells, while the row asks for the schematic.
      - minor

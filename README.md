@@ -81,7 +81,7 @@ Wall time of each bench run in seconds, from the deck that `signoff` wrote to th
 
 ## Running
 
-The tools come with the machine: the sky130A PDK under `PDK_ROOT`, xschem, ngspice, Yosys and the sign-off command `signoff`, which the project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off.
+The tools come with the machine: the sky130A PDK under `PDK_ROOT`, xschem, ngspice, Yosys, Magic, Icarus Verilog, OpenROAD with its flow scripts under `FLOW_HOME` (`/opt/orfs/flow`) and the sign-off command `signoff`, which the project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 The main job, the whole circuit calibrating itself and amplifying at the typical corner:
 
@@ -95,7 +95,7 @@ make setup && make && signoff sim signoff/snapina.toml top --corner tt
 make check
 ```
 
-`make check` builds every netlist, the synthesised logic, the generated cells and their layout, runs pytest on the measurement code and the allocation, and then `signoff run` on every configuration in `signoff/`. `signoff/crossings.toml` holds the cases kept from the crossing runs. What is not met or not built yet is listed in `signoff/pending`.
+`make check` builds every netlist, the synthesised and the routed logic, the generated cells and their layout, runs pytest on the measurement code and the allocation, and then `signoff run` on every configuration in `signoff/`. `signoff/crossings.toml` holds the cases kept from the crossing runs. What is not met or not built yet is listed in `signoff/pending`.
 
 The crossing runs are not part of CI. They run each block's shortest bench once at the crossings of process, supply, temperature and passives beyond the three sign-off corners (corners in `crossings/crossings.toml`, benches in `scripts/crossings.py`), on two cores in about 4 minutes, and write `doc/crossings.rst` from a clean checkout:
 
@@ -116,6 +116,14 @@ The drawn core, `gain_network` and `ladder_array`, is written by `layout/core.tc
 make layout
 signoff run signoff/gain_network.toml
 signoff run signoff/ladder_array.toml
+```
+
+The logic, `rtl/sar_logic.sv`, is synthesised by `scripts/synth_logic.tcl` into the netlist that `top` simulates, and is taken separately from RTL to GDS by the stock OpenROAD flow on sky130hd (`make flow`, part of `make`, about a minute on two cores). `flow/config.mk` sets the flow's slow and fast corners and hooks, and `flow/sar_logic.sdc` holds the constraints, with a 5 % derate. The flow writes under `build/flow/` only, afresh whenever its inputs change. The `flow` bench times the routed database at each corner in its own OpenROAD session and counts the router's violations and Magic's DRC errors of the final GDS. The `logic` bench runs `benches/reset.py`, which simulates the RTL, the synthesised netlist and the flow's final netlist in Icarus from an unknown state.
+
+```
+make flow
+signoff sim signoff/snapina.toml flow --corner tt
+signoff sim signoff/snapina.toml logic --corner tt
 ```
 
 `make layout-png` draws `doc/gain_network_layout.png` and `doc/ladder_array_layout.png` from the GDS with the KLayout module of `$PYTHON_EXE` (not part of CI).
