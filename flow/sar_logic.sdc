@@ -8,6 +8,7 @@ set_timing_derate -early -cell_delay -net_delay 0.95
 set_timing_derate -late -cell_delay -net_delay 1.05
 
 # drives and loads
+# 0.1 pF is about the gate of the StrongARM's 0.5 um by 20 um tail device, the largest that an output drives
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [all_inputs]
 set_load 0.1 [all_outputs]
 
