@@ -17,5 +17,10 @@ let en_nv = 1e9*inoise_spectrum
 print en_nv
 let out_nv = 1e9*onoise_spectrum
 print out_nv
+
+* spectrum for the datasheet, after the figures so that they stand as they were
+noise v(out) vdiff dec 10 1 1e6
+setplot previous
+wrdata noise.dat inoise_spectrum
 .endc
 .end

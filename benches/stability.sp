@@ -60,6 +60,7 @@ foreach level -0.03 0 0.03
   let loop = (voltage_loop*current_loop - 1)/(voltage_loop + current_loop + 2)
   let loop_db = db(loop)
   let loop_deg = 180*cph(loop)/pi
+  wrdata loop_{$level}.dat loop_db loop_deg
   meas ac loop_gain_db find loop_db at=1e-3
   meas ac crossover when loop_db=0
   meas ac phase_at_crossover find loop_deg at=crossover

@@ -1,0 +1,58 @@
+* snapina DC transfer in 5 mV steps over ±30 mV at common modes 0 and 0.3 V, at the calibrated code
+.include $ROOT/cells/trim_dac.spice
+.include $ROOT/cells/snapina.spice
+.include $ROOT/benches/amp_sources.spice
+.include $ROOT/benches/amp_fixture.spice
+.csparam vhi={vdd}
+
+* every operating point and sweep point of the amplifier falls back to gmin stepping in
+* these runs, so the direct Newton attempts that fail anyway are cut short to save time
+.options noopiter itl2=10
+
+.control
+set num_threads=1
+set numdgt=10
+
+* trim search in calibration mode, as the logic does it
+alter vb7 dc = 0
+let code = 0
+let weight = 128
+foreach bit vb7 vb6 vb5 vb4 vb3 vb2 vb1 vb0
+  alter $bit dc = $&vhi
+  op
+  if v(out) lt v(vref)
+    alter $bit dc = 0
+  else
+    let code = code + weight
+  end
+  let weight = weight / 2
+end
+print code
+
+* amplify mode: 13 points at common mode 0 V, then 13 at 0.3 V, in one nested sweep
+alter vcal dc = 0
+dc vdiff -0.03 0.03 0.005 vcommon 0 0.3 0.3
+wrdata transfer.dat v(out) v(vref)
+
+* gain error of the chord from zero input to each point, worst of both common modes
+let swing = v(out) - v(vref)
+let worst = 0
+let first = 0
+repeat 2
+  let point = 0
+  repeat 13
+    if point ne 6
+      let chord = (swing[first+point] - swing[first+6]) / (0.005*(point - 6))
+      let error = abs(100*(chord/20 - 1))
+      if error gt worst
+        let worst = error
+      end
+    end
+    let point = point + 1
+  end
+  let first = first + 13
+end
+let gain_error_pct = worst
+print gain_error_pct
+.endc
+.end
