@@ -11,22 +11,28 @@ def differential_gain(out_minus, out_plus, step):
     return sum(gains) / len(gains)
 
 
-def worst_cmrr_db(common, out_zero, out_minus, out_plus, step):
-    """Lowest CMRR over adjacent common-mode points, from outputs at -step, 0 and +step."""
+def segment_cmrr_db(common, out_zero, out_minus, out_plus, step):
+    """CMRR of each span between adjacent common-mode points, from outputs at -step, 0 and +step."""
     if not (len(common) == len(out_zero) == len(out_minus) == len(out_plus)) or len(common) < 2:
         raise MeasureError("common-mode sweeps differ in length or are too short")
     if step <= 0:
         raise MeasureError("differential step must be positive")
     gain = differential_gain(out_minus, out_plus, step)
-    worst = math.inf
+    segments = []
     for index in range(len(common) - 1):
         span = common[index + 1] - common[index]
         if span <= 0:
             raise MeasureError("common mode does not rise through the sweep")
         drift = abs(out_zero[index + 1] - out_zero[index]) / span
         ratio = gain / max(drift, 1e-12 * gain)
-        worst = min(worst, 20 * math.log10(ratio))
-    return worst, gain
+        segments.append(20 * math.log10(ratio))
+    return segments, gain
+
+
+def worst_cmrr_db(common, out_zero, out_minus, out_plus, step):
+    """Lowest CMRR over adjacent common-mode points."""
+    segments, gain = segment_cmrr_db(common, out_zero, out_minus, out_plus, step)
+    return min(segments), gain
 
 
 def split_nested(rows):

@@ -49,6 +49,28 @@ def read_values(path, names):
     return found
 
 
+def read_series(path, name):
+    """Every value printed as `name = number`, in order; there must be at least one."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    series = []
+    for line in path.read_text(errors="replace").splitlines():
+        match = _LINE.match(line)
+        if not match or match.group(1) != name:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError as error:
+            raise MeasureError(f"{path}: cannot read {line.strip()!r}") from error
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}: {name} is {value}")
+        series.append(value)
+    if not series:
+        raise MeasureError(f"{path}: no value for {name}")
+    return series
+
+
 def read_columns(path, columns):
     """Rows of a wrdata file, each with exactly `columns` numbers."""
     path = Path(path)

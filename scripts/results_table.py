@@ -30,13 +30,22 @@ def netlists_by_about(values_path, limits):
     return {limits[name]: ", ".join(sorted(found)) for name, found in kinds.items() if name in limits}
 
 
-def row_abouts(config_paths):
+def config_paths(name):
+    """The locked limits of a configuration, where it has any, and its own file."""
+    limits = Path(f"signoff/{name}.limits.toml")
+    return ([limits] if limits.exists() else []) + [Path(f"signoff/{name}.toml")]
+
+
+def config_rows(paths):
     import tomllib
+    return [row for path in paths for row in tomllib.loads(Path(path).read_text()).get("spec", [])]
+
+
+def row_abouts(paths):
     abouts, benches = {}, {}
-    for path in config_paths:
-        for row in tomllib.loads(Path(path).read_text()).get("spec", []):
-            abouts[row["name"]] = row.get("about", row["name"])
-            benches[abouts[row["name"]]] = row["figure"].split(".")[0]
+    for row in config_rows(paths):
+        abouts[row["name"]] = row.get("about", row["name"])
+        benches[abouts[row["name"]]] = row["figure"].split(".")[0]
     return abouts, benches
 
 
@@ -122,9 +131,7 @@ def render(run_folders, run_name):
         report = json.loads((folder / "report.json").read_text())
         verdicts.append(f"`{name}` `SIGNOFF {report['verdict'].upper()}`")
         # a configuration of the project's own, such as crossings, has no locked limits file
-        limits = Path(f"signoff/{name}.limits.toml")
-        configs = ([limits] if limits.exists() else []) + [Path(f"signoff/{name}.toml")]
-        abouts, benches = row_abouts(configs)
+        abouts, benches = row_abouts(config_paths(name))
         kinds = netlists_by_about(folder / "spec" / "values.csv", abouts)
         for row in beside_supply(read_table(folder / "spec" / "table.md")):
             kind = kinds.get(row["about"], "not measured")

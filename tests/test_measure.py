@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from measure import cmrr, dnl, offset
-from measure.runlog import MeasureError, read_columns, read_values
+from measure import cmrr, dnl, offset, transfer
+from measure.runlog import MeasureError, read_columns, read_series, read_values
 
 LSB = 0.9 / 1024
 
@@ -114,6 +114,12 @@ def test_drift_sign_does_not_matter():
 def test_worst_segment_is_picked(drifts):
     zero, minus, plus = outputs(20.0, drifts)
     assert cmrr.worst_cmrr_db(COMMON, zero, minus, plus, STEP)[0] == pytest.approx(60.0, abs=0.01)
+
+
+def test_each_segment_is_kept_in_order():
+    zero, minus, plus = outputs(20.0, [2e-4, 2e-2, 4e-4])
+    segments, _ = cmrr.segment_cmrr_db(COMMON, zero, minus, plus, STEP)
+    assert segments == pytest.approx([100.0, 60.0, 100.0 - 20 * math.log10(2)], abs=0.01)
 
 
 def test_inverted_gain_fails():
@@ -244,3 +250,87 @@ def test_run_log_nan_fails(tmp_path):
     log.write_text("out_done = nan\n")
     with pytest.raises(MeasureError):
         read_values(log, ["out_done"])
+
+
+# fine transfer
+
+VDIFF = [-0.03 + 0.005 * step for step in range(13)]
+
+
+def transfer_rows(gains, offset=0.0):
+    """Rows as wrdata writes them for one sweep per common mode, each with its own gain."""
+    return [(vdiff, 0.9 + offset + gain * vdiff, vdiff, 0.9) for gain in gains for vdiff in VDIFF]
+
+
+def test_exact_gain_has_no_error():
+    sweeps = transfer.split_sweeps(transfer_rows([20.0, 20.0], offset=0.003))
+    assert len(sweeps) == 2
+    assert abs(transfer.worst_gain_error(sweeps)) == pytest.approx(0, abs=1e-9)
+
+
+def test_known_gain_error():
+    sweeps = transfer.split_sweeps(transfer_rows([20.1, 20.0]))
+    assert transfer.worst_gain_error(sweeps) == pytest.approx(0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("gains", [(19.9, 20.04), (20.04, 19.9)])
+def test_worst_common_mode_wins_in_either_order(gains):
+    sweeps = transfer.split_sweeps(transfer_rows(gains))
+    assert transfer.worst_gain_error(sweeps) == pytest.approx(-0.5, abs=1e-6)
+
+
+def test_bend_shows_at_its_end_only():
+    rows = transfer_rows([20.0, 20.0])
+    rows[12] = (0.03, 0.9 + 20.0 * 0.03 + 0.003, 0.03, 0.9)
+    errors = dict(transfer.chord_gain_error(transfer.split_sweeps(rows)[0]))
+    assert errors[0.03] == pytest.approx(0.5, abs=1e-6)
+    assert errors[VDIFF[0]] == pytest.approx(0, abs=1e-9)
+
+
+def test_inverted_transfer_fails():
+    rows = [(vdiff, 0.9 - 20.0 * vdiff, vdiff, 0.9) for _ in range(2) for vdiff in VDIFF]
+    with pytest.raises(MeasureError):
+        transfer.worst_gain_error(transfer.split_sweeps(rows))
+
+
+def test_single_sweep_fails():
+    with pytest.raises(MeasureError):
+        transfer.split_sweeps(transfer_rows([20.0]))
+
+
+def test_short_second_sweep_fails():
+    with pytest.raises(MeasureError):
+        transfer.split_sweeps(transfer_rows([20.0, 20.0])[:-1])
+
+
+def test_sweep_without_zero_fails():
+    rows = [row for row in transfer_rows([20.0, 20.0]) if abs(row[0]) > 1e-9]
+    with pytest.raises(MeasureError):
+        transfer.worst_gain_error(transfer.split_sweeps(rows))
+
+
+# printed series
+
+def test_series_keeps_order(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("out_v = 3.0e-01\ncode = 127\nout_v = 9.0e-01\nout_v = 1.5e+00\n")
+    assert read_series(log, "out_v") == [0.3, 0.9, 1.5]
+
+
+def test_series_without_value_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("code = 127\n")
+    with pytest.raises(MeasureError):
+        read_series(log, "out_v")
+
+
+def test_series_garbled_value_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("out_v = 3.0e-01\nout_v = 0.9V\n")
+    with pytest.raises(MeasureError):
+        read_series(log, "out_v")
+
+
+def test_series_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_series(tmp_path / "run.log", "out_v")
