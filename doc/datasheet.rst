@@ -1,45 +1,27 @@
 snapina datasheet
 =================
 
-snapina amplifies the drop across a low-side shunt by 20 V/V about a 0.9 V reference for the fuel-gauge ADC of a battery monitor. A resistive difference amplifier around a two-stage OTA in weak inversion sets the gain, and its inputs can sit at ground. At every rising edge of ``en`` the part nulls its own input offset with an 8-bit R-2R trim ladder and a successive-approximation search, and ``done`` tells the ADC that ``out`` is valid. It is built in SKY130 on 1.8 V core devices and draws about 4.4 uA from ``vdd`` at the typical corner (``top`` bench at tt, in the sign-off run that the README names).
+snapina amplifies the drop across a low-side shunt by 20 V/V about a 0.9 V reference for the fuel-gauge ADC of a battery monitor. A resistive difference amplifier around a two-stage OTA in weak inversion sets the gain, and its inputs can sit at ground. At every rising edge of ``en`` the part nulls its own input offset with an 8-bit R-2R trim ladder and a successive-approximation search, and ``done`` tells the ADC that ``out`` is valid. It is built in SKY130 on 1.8 V core devices and draws a few microamperes from ``vdd``.
 
-Pins
-----
+Block diagram
+-------------
 
-.. list-table::
-   :header-rows: 1
+::
 
-   * - Pin
-     - Direction
-     - Description
-   * - ``vdd``, ``vss``
-     - supply
-     - 1.62 V to 1.98 V, -40 C to 85 C
-   * - ``inp``, ``inn``
-     - input
-     - shunt voltage up to +-30 mV at a common mode of 0 V to 0.3 V; ``inn`` is the shunt's ground side
-   * - ``vref``
-     - input
-     - 0.9 V output reference, which also feeds the trim ladder (1.3 uA at mid-code, 3.5 uA at most)
-   * - ``en``
-     - input
-     - enable; a rising edge starts a calibration
-   * - ``clk``
-     - input
-     - 8 kHz calibration clock
-   * - ``out``
-     - output
-     - vref + 20 (v(inp) - v(inn)), for a load of 20 pF; not driven while ``en`` is low
-   * - ``done``
-     - output
-     - high once calibration has finished and ``out`` has settled, until ``en`` falls
+               +------- input_switch -------+       gain_network (per arm: R1 = 4 x 400k in parallel,
+    inp --10R--+--[S_P: on when cal=0]--+   |                      R2 = 5 x 400k in series)
+               |                        +-- armp --R1b--+ nodep --R2b-- vref
+    inn --10R--+--[S_C: on when cal=1]--+   |           |
+               |                            |        +-(+)      +----- out --> ADC, 20 pF, latch
+               +--[S_N: always on]--------- armn --R1a--+ noden -(-) ota --+
+               +----------------------------+           +----------R2a-----+
+                                                             trimn trimp
+    vref --> trim_dac (ladder_array, ladder_switch) --> vtrim ----+     |
+                                                      --> vmid ---------+
+    out, vref --> strongarm --> cmp --> sar_logic --> trim[7:0], cal, latch_clk, done
+    vdd, en --> bias_ref --> vbp, vbn (ota, trim pair), ready (sar_logic)
 
-Operation
----------
-
-While ``en`` is low the bias is off, ``out`` is not driven, and the logic is held in reset with the trim code at 1000_0000, ``cal`` high and ``done`` low. The reset is also asserted while ``ready`` from the bias cell is low. ``ready`` rises once the reference current has started and the supply has passed a detector that trips between the OTA's lowest working supply and 1.62 V, so a part whose ``en`` is tied to a slowly rising supply does not calibrate a starved amplifier.
-
-The logic releases its reset through a two-stage synchroniser and then decides the eight trim bits MSB first, two clock cycles per bit. In calibration both input arms are tied to ``inn``, so ``out`` = vref + 21 (Vos - Vtrim). A trial bit is set on a rising clock edge, the StrongARM latch compares ``out`` with ``vref`` from the following falling edge, and the decision is registered on the next rising edge. A higher code lowers ``out``, so a bit is kept while ``out`` is above ``vref``. After the last bit ``cal`` falls, the input switches connect ``inp`` again, and ``done`` rises one cycle later, once ``out`` has settled. Calibration takes 18 to 19 cycles, at most 2.375 ms at 8 kHz.
+The 10 ohm resistors in series with ``inp`` and ``inn`` are the source impedance that every testbench uses, not part of the IP.
 
 Blocks
 ------
@@ -98,10 +80,416 @@ Blocks
 
 The replica switches carry the series switch resistance into R2 in the ratio of R1 to R2, so it cancels in the gain. ``gain_network`` therefore has the two extra nodes ``trackp`` and ``trackn`` between the replicas and R2.
 
-Ratio-critical resistors
-------------------------
+Pins
+----
 
-``scripts/allocate.py`` sizes the gain network and the trim ladder under one res_high_po body budget of 10,000 um². It reads the kit's mismatch law from the model files, takes the sensitivity of the ladder's INL and DNL to each resistor from its branch currents by Cohn's theorem (S. Cliquennois, "An Extension of Cohn's Sensitivity Theorem to Mismatch Analysis of 1-Port Resistor Networks", equations 5 to 16), and gives each resistor an area in proportion (M. Košťál, "Area Allocation for Yield Optimization in Integrated Circuit", chapter 2). Every unit is a separate 400 kohm ``res_high_po_0p35`` instance of 140 um². The script writes both generated schematics and reports the spread of INL and DNL against an equal-area ladder of the same area.
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - ``vdd``, ``vss``
+     - supply
+     - core supply and ground
+   * - ``inp``, ``inn``
+     - input
+     - shunt voltage; ``inn`` is the shunt's ground side
+   * - ``vref``
+     - input
+     - 0.9 V output reference, which also feeds the trim ladder
+   * - ``en``
+     - input
+     - enable; a rising edge starts a calibration
+   * - ``clk``
+     - input
+     - calibration clock
+   * - ``out``
+     - output
+     - vref + 20 (v(inp) - v(inn)); not driven while ``en`` is low
+   * - ``done``
+     - output
+     - high once calibration has finished and ``out`` has settled, until ``en`` falls
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+     - Notes
+   * - ``vdd``
+     - 1.62 V to 1.98 V
+     - slow_cold at the low end, fast_hot at the high end
+   * - Temperature
+     - -40 C to 85 C
+     - slow_cold at the low end, fast_hot at the high end
+   * - v(inp) - v(inn)
+     - -30 mV to +30 mV
+     - testbenches drive each input through 10 ohm
+   * - Common mode, v(inn)
+     - 0 V to 0.3 V
+     - offsets are quoted at 0 V, where calibration is done
+   * - ``vref``
+     - 0.9 V
+     - testbenches drive it through 100 ohm
+   * - ``clk``
+     - 8 kHz
+     - testbenches drive ``en`` and ``clk`` through 1 kohm with 10 ns edges
+   * - Load on ``out``
+     - 20 pF
+     - with the StrongARM latch of the part itself
+
+The characteristics below are simulated at three corners, and the mismatch rows at tt with 30 fixed-seed samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - ``vdd``
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - slow_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - fast_hot
+     - ff
+     - 1.98 V
+     - 85 C
+     - low
+
+Operation
+---------
+
+While ``en`` is low the bias is off, ``out`` is not driven, and the logic is held in reset with the trim code at 1000_0000, ``cal`` high and ``done`` low. The reset is also asserted while ``ready`` from the bias cell is low. ``ready`` rises once the reference current has started and the supply has passed a detector that trips between the OTA's lowest working supply and 1.62 V, so a part whose ``en`` is tied to a slowly rising supply does not calibrate a starved amplifier.
+
+In calibration both input arms are tied to ``inn``, so ``out`` = vref + 21 (Vos - Vtrim). A higher code lowers ``out``, so a bit is kept while ``out`` is above ``vref``. After the last bit ``cal`` falls, the input switches connect ``inp`` again, and ``done`` rises one cycle later, once ``out`` has settled. The code then holds until ``en`` falls, and a new rising edge of ``en`` starts a new calibration.
+
+The cycles below are counted in rising edges of ``clk`` from the first one at which ``en`` and ``ready`` are both high. The StrongARM latch fires on the falling edge in the middle of the second cycle of each bit.
+
+.. list-table:: Calibration sequence
+   :header-rows: 1
+
+   * - Rising edge
+     - Event
+   * - 1
+     - first stage of the reset synchroniser set
+   * - 2
+     - reset released, bit 7 on trial (trim = 1000_0000, ``cal`` high)
+   * - 3
+     - second cycle of bit 7 begins, ``latch_clk`` rises at the following falling edge
+   * - 4
+     - bit 7 registered from ``cmp``, bit 6 set on trial
+   * - 6, 8, 10, 12, 14, 16
+     - bits 6 to 1 registered in the same way, each setting the next bit on trial
+   * - 18
+     - bit 0 registered, ``cal`` falls and ``latch_clk`` stays low
+   * - 19
+     - ``done`` rises
+
+The bias starts and ``ready`` rises well within one clock cycle of ``en`` (the start-up row below), so ``done`` rises 18 to 19 clock cycles after ``en``, depending on the phase of ``clk``, which is 2.25 ms to 2.375 ms at 8 kHz. The measured calibration time is a row of the characteristics below.
+
+Electrical characteristics
+--------------------------
+
+Every figure comes from a simulation, and the column From says of which netlists: the transistor schematics of the blocks, the extracted drawn core (``gain_network`` and ``ladder_array``, capacitance only), or the Verilog-A model. Rows whose bench did not run in the named run read "not measured". The limits of the locked rows are the specification's, those of the rows in ``signoff/snapina.toml`` the project's own, and a stretch row gates nothing.
+
+.. begin characteristics
+
+Generated by ``scripts/datasheet_table.py`` from ``signoff sim`` runs at commit 22c8df1: every deck bench of ``snapina`` but ``ramp`` at tt, slow_cold and fast_hot without mismatch samples, so the mismatch rows of ``snapina`` are not in it, and ``ratio`` of ``gain_network`` and ``array`` of ``ladder_array`` with 30 samples at tt. Minimum and maximum are taken over every corner and mismatch sample that the row names, and typical is the value at tt, or the range of the values at tt where the bench prints several.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Taken at
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - From
+     - Run
+   * - Output error after calibration at ±25 mV, input-referred
+     - tt, slow_cold, fast_hot
+     - 47.7
+     - 106.6
+     - 106.6
+     - uV
+     - at most 650
+     - schematic, extracted gain_network and ladder_array
+     - snapina
+   * - Supply current in amplify mode, zero input
+     - tt
+     - 4.3865
+     - 4.3865
+     - 4.3865
+     - uA
+     - at most 8
+     - schematic, extracted gain_network and ladder_array
+     - snapina
+   * - Current drawn from vref at mid-code, not part of the supply row
+     - tt, slow_cold, fast_hot
+     - 1.184
+     - 1.2669
+     - 1.3907
+     - uA
+     - none (stretch)
+     - schematic, extracted ladder_array
+     - snapina
+   * - Current drawn from vref, largest over the codes, not part of the supply row
+     - tt, slow_cold, fast_hot
+     - 3.2981
+     - 3.529
+     - 3.8774
+     - uA
+     - none (stretch)
+     - schematic, extracted ladder_array
+     - snapina
+   * - Input-referred offset after calibration
+     - tt, slow_cold, fast_hot
+     - 44.3
+     - 104.2
+     - 104.2
+     - uV
+     - at most 400
+     - schematic, extracted gain_network and ladder_array
+     - snapina
+   * - Calibration time from enable
+     - tt, slow_cold, fast_hot
+     - 2.2625
+     - 2.2625
+     - 2.2625
+     - ms
+     - at most 2.5
+     - schematic, extracted gain_network and ladder_array
+     - snapina
+   * - Gain over ±30 mV
+     - tt, slow_cold, fast_hot
+     - 19.996
+     - 19.997 to 20.002
+     - 20.007
+     - V/V
+     - 19.8 to 20.2
+     - schematic, extracted gain_network and ladder_array
+     - snapina
+   * - DC CMRR over 0 to 0.3 V
+     - tt, slow_cold, fast_hot
+     - 106.59
+     - 112.2
+     - 113.21
+     - dB
+     - at least 66
+     - schematic, extracted gain_network and ladder_array
+     - snapina
+   * - Input-referred offset before calibration
+     - tt, slow_cold, fast_hot
+     - -73.535
+     - -31.656
+     - 51.309
+     - uV
+     - none (stretch)
+     - schematic, extracted gain_network and ladder_array
+     - snapina
+   * - OTA phase margin into 20 pF
+     - tt, slow_cold, fast_hot
+     - 91.128
+     - 91.191 to 91.608
+     - 91.608
+     - deg
+     - at least 55
+     - schematic, extracted gain_network and ladder_array
+     - snapina
+   * - Bias start-up from enable
+     - tt, slow_cold, fast_hot
+     - 13.975
+     - 16.463
+     - 19.444
+     - us
+     - at most 100
+     - schematic, extracted gain_network and ladder_array
+     - snapina
+   * - Input noise density at 1 kHz, from .noise
+     - tt, slow_cold, fast_hot
+     - 409.63
+     - 442.77
+     - 442.77
+     - nV/rtHz
+     - at most 500
+     - schematic, extracted gain_network and ladder_array
+     - snapina
+   * - Closed-loop bandwidth
+     - tt, slow_cold, fast_hot
+     - 8.9627
+     - 11.081
+     - 15.167
+     - kHz
+     - at least 5 (stretch)
+     - schematic, extracted gain_network and ladder_array
+     - snapina
+   * - Trim ladder DNL
+     - tt, slow_cold, fast_hot
+     - 0.0203
+     - 0.0219
+     - 0.0293
+     - LSB
+     - at most 0.5
+     - schematic, extracted ladder_array
+     - snapina
+   * - Input-referred offset after calibration, mismatch samples
+     - -
+     - not measured
+     - -
+     - -
+     - uV
+     - at most 400
+     - not measured
+     - snapina
+   * - Calibrated gain of the model against the transistors
+     - -
+     - not measured
+     - -
+     - -
+     - %
+     - at most 0.3
+     - not measured
+     - snapina
+   * - Failures of the self-checking search bench around the model
+     - -
+     - not measured
+     - -
+     - -
+     - -
+     - at most 0
+     - not measured
+     - snapina
+   * - Unknown outputs after reset in Icarus
+     - -
+     - not measured
+     - -
+     - -
+     - -
+     - at most 0
+     - not measured
+     - snapina
+   * - Routing and DRC violations after the OpenROAD flow
+     - -
+     - not measured
+     - -
+     - -
+     - -
+     - at most 0
+     - not measured
+     - snapina
+   * - Setup slack at the slow and fast corners, 5 % derate
+     - -
+     - not measured
+     - -
+     - -
+     - ns
+     - at least 0
+     - not measured
+     - snapina
+   * - Hold slack at the slow and fast corners, 5 % derate
+     - -
+     - not measured
+     - -
+     - -
+     - ns
+     - at least 0
+     - not measured
+     - snapina
+   * - Input-referred offset after calibration on a 10 ms supply ramp with en tied high
+     - -
+     - not measured
+     - -
+     - -
+     - uV
+     - at most 400
+     - not measured
+     - snapina
+   * - StrongARM offset, the magnitude of its trip point against vref, fed and clocked as in the loop
+     - tt, slow_cold, fast_hot
+     - 0.0308
+     - 0.0326
+     - 0.0341
+     - mV
+     - at most 3
+     - schematic
+     - snapina
+   * - Gain error against 20 V/V in 5 mV steps over ±30 mV, chord from zero input, worst of both common modes
+     - tt, slow_cold, fast_hot
+     - 0.01022
+     - 0.01022
+     - 0.02763
+     - %
+     - at most 1 (stretch)
+     - schematic, extracted gain_network and ladder_array
+     - snapina
+   * - Resistor ratio R2/R1 of each arm of the drawn gain network, mismatch samples
+     - 60 samples at tt
+     - 19.927
+     - -
+     - 20.036
+     - V/V
+     - 19.8 to 20.2
+     - extracted
+     - gain_network
+   * - DNL of the drawn R-2R array with its legs driven from the bench, mismatch samples
+     - 30 samples at tt
+     - 0.033
+     - -
+     - 0.2415
+     - LSB
+     - at most 0.5
+     - extracted
+     - ladder_array
+
+.. end characteristics
+
+Current drawn from ``vref``
+---------------------------
+
+``vref`` feeds the trim ladder and the 7:1 divider that gives ``vmid``, so it must supply a current that depends on the trim code, beside the ``vdd`` current of the supply row. The ``ladder`` bench reports it at mid-code and as the largest over the 256 codes, in the two rows of the table above that follow the supply row. A ``vref`` source of 100 ohm moves ``vref`` by well under a millivolt over the codes, which is a ratiometric shift of ``out``.
+
+Curves
+------
+
+The plots are drawn by ``scripts/plots.py`` from the tt runs of the ``signoff sim`` run at commit 22c8df1 that the characteristics name, with the drawn core extracted and the other blocks as schematics. They are redrawn from a whole sign-off run with ``/tmp/plots/bin/python scripts/plots.py build/signoff/snapina/spec --out doc``.
+
+.. figure:: calibration_tt.png
+
+   ``top`` bench: the supply ramps, ``en`` rises at 50 us, the search walks ``out`` back to ``vref`` in calibration mode, and ``done`` rises. The bench then applies +25 mV, -25 mV and zero input.
+
+.. figure:: gain_error_tt.png
+
+   ``transfer`` bench: ``out`` - ``vref`` in 5 mV steps over +-30 mV at common modes of 0 V and 0.3 V, at the code that the bench's own search finds, and the gain error of the chord from zero input to each point against 20 V/V.
+
+.. figure:: cmrr_tt.png
+
+   ``cmrr`` bench: shift of ``out`` at zero differential input over the common mode, referred to the input, and the CMRR of each 0.1 V span, as the bench's figure takes it.
+
+.. figure:: noise_tt.png
+
+   ``noise`` bench: input-referred noise density from .noise in amplify mode.
+
+.. figure:: loop_tt.png
+
+   ``stability`` bench: loop gain and phase by Tian's probe in amplify mode at the calibrated code, at ``out`` near 0.3 V, 0.9 V and 1.5 V. The phase margin is 180 degrees plus the phase at the crossover near 10 kHz, where the three curves agree. Below the dominant pole the phase tends to 0 at 0.3 V and to -180 degrees at the other two levels, and at slow_cold to -180 degrees at 0.9 V alone, so the sign of the loop gain that the probe reads at the lowest frequencies differs from run to run.
+
+.. figure:: ladder_tt.png
+
+   ``ladder`` bench: DNL and INL of the trim ladder over the 256 codes against the end-point line, nominal resistors. The largest step error is at the major carry of code 128.
 
 Drawn core
 ----------
@@ -140,10 +528,10 @@ Each net has a metal2 track in the channel below every tile row where it has ter
 
    ``ladder_array``, drawn the same way.
 
-Results
--------
+Schematic against extracted core
+--------------------------------
 
-The figures over corners and mismatch are in the table of the README, which is generated from the last whole sign-off run and names it. Every bench that instantiates ``gain_network`` or ``ladder_array`` simulates their extracted netlists, with the other blocks as schematics. The configurations of the drawn cells alone passed at commit a470191: the ratio R2/R1 of each arm lay between 19.927 and 20.036, and the DNL of the array reached at most 0.2415 LSB, both over 30 samples at tt on the extracted netlists.
+The configurations of the drawn cells alone passed at commit a470191: the ratio R2/R1 of each arm lay between 19.927 and 20.036, and the DNL of the array reached at most 0.2415 LSB, both over 30 samples at tt on the extracted netlists.
 
 The rows that call for the extracted network moved as follows when the drawn core replaced the schematic resistor cells. The mismatch samples are not the same draws in the two runs, because the extracted netlists order their instances differently and carry the dummy tiles.
 
@@ -171,16 +559,3 @@ The rows that call for the extracted network moved as follows when the drawn cor
    * - Ladder DNL, worst of 30 samples (LSB)
      - 0.189
      - 0.272
-
-Curves
-------
-
-Both plots are drawn by ``scripts/plots.py`` from the CI run of commit db1007e on 2026-12-24 at the typical corner, with the drawn core extracted and the other blocks as schematics.
-
-.. figure:: calibration_tt.png
-
-   ``top`` bench at tt: the supply ramps, ``en`` rises at 50 us, the search walks ``out`` back to ``vref`` in calibration mode, and ``done`` rises at 2.31 ms. The bench then applies +25 mV, -25 mV and zero input, giving ``out`` at 1.40 V, 0.40 V and 0.90 V.
-
-.. figure:: ladder_dnl_tt.png
-
-   ``ladder`` bench at tt: DNL of the trim ladder over the 256 codes, nominal resistors; the largest step error is at the major carry of code 128.

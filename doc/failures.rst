@@ -66,3 +66,6 @@ Supply current ringing in the start-up bench
 
 False ``ready`` in a supply ramp
    In the crossing runs of commit 13ad749 at sf, 1.62 V and -40 C the ``startup`` bench found the logic out of its reset state at the end of the supply ramp with ``en`` tied high (``start_us`` = 10000, the bench's mark for a lost reset). ``bias_ref`` alone on the same ramp showed the cause at every corner, the three sign-off corners included. When the start-up kick pulled ``vbp`` to ground, the gate-drain capacitance of MC1 pulled the detector node ``c`` below ground for under 1 us, while the same kick drove the second detector ``a`` high and the supply detector, with no reference current yet, still read a good supply. ``ready`` rose to between 0.68 V and 1.13 V for that time, at 1.05 V of supply at tt and 1.16 V at sf_cold, and a runt pulse reached the asynchronous reset of the logic's synchroniser. The NOR of the flags now drives a filter. Its node ``r`` starts at zero on a 0.5 pF MIM capacitor and is charged by one ``vbn`` unit mirrored up, so ``ready`` rises only after the flags have held for about 4 us with the reference carrying current, and falls at once with them. A keeper holds ``r`` and turns the charging branch off once ``ready`` is high, so the supply current is unchanged. A first filter that discharged its node from the supply read as ready while that node was still charging at power-up, and gave a 6 us false ``ready`` at 0.93 V of supply at sf_cold. The ``startup`` bench now prints ``ready_rises``, the count of rising edges of ``ready`` past half the supply once the supply exceeds 1 V in the ramp (below that the cells do not work yet at the cold corners), and ``signoff/crossings.toml`` holds it to one at fast_cold and sf_cold. With the netlist of the old ``bias_ref`` the bench counts two rises at tt and at sf_cold, where the reset is lost again, and with the filter it counts one at every corner and crossing (commit 2e47f73).
+
+DC points that never converge directly
+   In the runs that ``signoff`` makes, every operating point of the amplifier and every point of its DC sweeps falls back to dynamic gmin stepping, so a sweep point costs about as much as a fresh operating point (about 0.2 s at tt). A transfer bench in 1 mV steps took 36 s at tt. The OTA alone as a follower does the same, while single devices and ``bias_ref`` converge directly. The same deck run without the HSPICE compatibility mode of the ``.spiceinit`` that ``signoff`` writes needed gmin stepping at 3 of 11 points and gave ``out`` within 3 uV. The cause is not found. The ``transfer`` bench skips the direct Newton attempts that fail anyway (``noopiter``, ``itl2=10``), which gave the same gain error at tt, and takes 5 mV steps.

@@ -1,7 +1,7 @@
 import argparse
 import math
 
-from .runlog import MeasureError, read_columns, run_dir, run_measure
+from .runlog import MeasureError, nested_sweeps, read_columns, run_dir, run_measure
 
 
 def differential_gain(out_minus, out_plus, step):
@@ -41,13 +41,7 @@ def split_nested(rows):
     Each row is (common mode, out, common mode, vref) as wrdata writes it; a sweep starts
     again where the common mode falls.
     """
-    sweeps = []
-    for row in rows:
-        if row[0] != row[2]:
-            raise MeasureError("the file's two scale columns differ")
-        if not sweeps or row[0] < sweeps[-1][-1][0]:
-            sweeps.append([])
-        sweeps[-1].append(row)
+    sweeps = nested_sweeps(rows)
     if len(sweeps) != 3:
         raise MeasureError(f"expected three common-mode sweeps, found {len(sweeps)}")
     commons = [[row[0] for row in sweep] for sweep in sweeps]

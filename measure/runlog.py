@@ -26,12 +26,11 @@ def run_dir():
     return Path(folder)
 
 
-def read_values(path, names):
-    """Last value printed as `name = number` for each name; every name must be there."""
+def _printed(path, names):
+    """Each value printed as `name = number` for one of the names, in order, as (name, value)."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
-    found = {}
     for line in path.read_text(errors="replace").splitlines():
         match = _LINE.match(line)
         if not match or match.group(1) not in names:
@@ -42,7 +41,12 @@ def read_values(path, names):
             raise MeasureError(f"{path}: cannot read {line.strip()!r}") from error
         if not math.isfinite(value):
             raise MeasureError(f"{path}: {match.group(1)} is {value}")
-        found[match.group(1)] = value
+        yield match.group(1), value
+
+
+def read_values(path, names):
+    """Last value printed as `name = number` for each name; every name must be there."""
+    found = dict(_printed(path, names))
     missing = [name for name in names if name not in found]
     if missing:
         raise MeasureError(f"{path}: no value for {', '.join(missing)}")
@@ -51,21 +55,7 @@ def read_values(path, names):
 
 def read_series(path, name):
     """Every value printed as `name = number`, in order; there must be at least one."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    series = []
-    for line in path.read_text(errors="replace").splitlines():
-        match = _LINE.match(line)
-        if not match or match.group(1) != name:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError as error:
-            raise MeasureError(f"{path}: cannot read {line.strip()!r}") from error
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}: {name} is {value}")
-        series.append(value)
+    series = [value for _, value in _printed(path, [name])]
     if not series:
         raise MeasureError(f"{path}: no value for {name}")
     return series
@@ -93,3 +83,16 @@ def read_columns(path, columns):
     if not rows:
         raise MeasureError(f"{path} holds no data")
     return rows
+
+
+def nested_sweeps(rows):
+    """Rows of a nested DC sweep as wrdata writes them, (scale, a, scale, b, ...), split into
+    one list per outer step; an inner sweep starts again where its scale falls."""
+    sweeps = []
+    for row in rows:
+        if any(row[index] != row[0] for index in range(2, len(row), 2)):
+            raise MeasureError("the file's scale columns differ")
+        if not sweeps or row[0] < sweeps[-1][-1][0]:
+            sweeps.append([])
+        sweeps[-1].append(row)
+    return sweeps

@@ -1,4 +1,4 @@
-from .runlog import MeasureError
+from .runlog import MeasureError, nested_sweeps
 
 GAIN = 20.0
 
@@ -9,13 +9,7 @@ def split_sweeps(rows):
     A sweep starts again where the differential input falls. Each sweep is a list of
     (vdiff, out - vref) pairs.
     """
-    sweeps = []
-    for row in rows:
-        if row[0] != row[2]:
-            raise MeasureError("the file's two scale columns differ")
-        if not sweeps or row[0] < sweeps[-1][-1][0]:
-            sweeps.append([])
-        sweeps[-1].append((row[0], row[1] - row[3]))
+    sweeps = [[(row[0], row[1] - row[3]) for row in sweep] for sweep in nested_sweeps(rows)]
     if len(sweeps) < 2 or len({len(sweep) for sweep in sweeps}) != 1:
         raise MeasureError(f"expected equal sweeps at two or more common modes, found {[len(sweep) for sweep in sweeps]} points")
     return sweeps

@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from results_table import beside_supply, config_paths, config_rows, extracted_in_bench  # noqa: E402
+from results_table import beside_supply, config_paths, config_rows, extracted_in_bench, write_between  # noqa: E402
 
 START = ".. begin characteristics"
 END = ".. end characteristics"
@@ -107,16 +107,16 @@ def parameter_words(about):
 
 
 def bench_source(folder, bench, netlists):
-    decks = list((folder / "spec" / bench).glob("*/run.sp"))
-    if decks:
-        if netlists == {"layout"}:
-            return "extracted"
-        drawn = extracted_in_bench(folder, bench)
-        return "schematic" + (", extracted " + " and ".join(drawn) if drawn else "")
+    # a command may write decks of its own, so its log decides first
     if list((folder / "spec" / bench).glob("*/command.log")):
         if bench not in COMMAND_SOURCES:
             raise SystemExit(f"{folder}: bench {bench} is a command whose source is not known")
         return COMMAND_SOURCES[bench]
+    if list((folder / "spec" / bench).glob("*/run.sp")):
+        if netlists == {"layout"}:
+            return "extracted"
+        drawn = extracted_in_bench(folder, bench)
+        return "schematic" + (", extracted " + " and ".join(drawn) if drawn else "")
     raise SystemExit(f"{folder}: bench {bench} left no run")
 
 
@@ -142,7 +142,10 @@ def figure_rows(folder, name):
         # the row over every corner names the figure best
         first = next((row for row in group if not row.get("samples") and not row.get("corners")),
                      next((row for row in group if not row.get("samples")), group[0]))
-        chosen = [record for record in records if record["row"] in {row["name"] for row in group}]
+        # a row with corners of its own counts only there, though a run may have taken it at more
+        allowed = {row["name"]: row.get("corners") for row in group}
+        chosen = [record for record in records if record["row"] in allowed
+                  and (not allowed[record["row"]] or record["where"].split()[0] in allowed[record["row"]])]
         # each corner and sample once, though two rows of one figure may share a run
         values = list(dict.fromkeys((record["where"], record["value"]) for record in chosen))
         bench = figure.split(".")[0]
@@ -193,12 +196,7 @@ def main():
     parser.add_argument("--run", required=True, help="words that name the run")
     parser.add_argument("--datasheet", type=Path, default=Path("doc/datasheet.rst"))
     arguments = parser.parse_args()
-    text = arguments.datasheet.read_text()
-    if START not in text or END not in text:
-        sys.exit(f"{arguments.datasheet}: no characteristics markers")
-    body = render(arguments.run_folders, arguments.run)
-    text = re.sub(re.escape(START) + ".*?" + re.escape(END), lambda _: f"{START}\n\n{body}\n\n{END}", text, flags=re.S)
-    arguments.datasheet.write_text(text)
+    write_between(arguments.datasheet, START, END, render(arguments.run_folders, arguments.run), gap="\n\n")
 
 
 if __name__ == "__main__":

@@ -155,6 +155,15 @@ def render(run_folders, run_name):
     return "\n".join(lines)
 
 
+def write_between(path, start, end, body, gap="\n"):
+    """Put body between the two marker lines of a document, in place of what stood there."""
+    text = path.read_text()
+    if start not in text or end not in text:
+        sys.exit(f"{path}: no markers {start!r} and {end!r}")
+    text = re.sub(re.escape(start) + ".*?" + re.escape(end), lambda _: f"{start}{gap}{body}{gap}{end}", text, flags=re.S)
+    path.write_text(text)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run_folders", type=Path, nargs="+",
@@ -162,12 +171,7 @@ def main():
     parser.add_argument("--run", required=True, help="words that name the run")
     parser.add_argument("--readme", type=Path, default=Path("README.md"))
     arguments = parser.parse_args()
-    text = arguments.readme.read_text()
-    if START not in text or END not in text:
-        sys.exit(f"{arguments.readme}: no results markers")
-    body = render(arguments.run_folders, arguments.run)
-    text = re.sub(re.escape(START) + ".*?" + re.escape(END), lambda _: f"{START}\n{body}\n{END}", text, flags=re.S)
-    arguments.readme.write_text(text)
+    write_between(arguments.readme, START, END, render(arguments.run_folders, arguments.run))
 
 
 if __name__ == "__main__":

@@ -27,6 +27,15 @@ samples = 30
 about = "Gain over 30 mV, mismatch samples (transistors)"
 
 [[spec]]
+name = "current"
+figure = "top.idd_ua"
+max = 8
+unit = "uA"
+corners = ["tt"]
+reason = "quoted at the typical corner only"
+about = "Supply current (transistors)"
+
+[[spec]]
 name = "agreement"
 figure = "model.agreement_pct"
 max = 0.3
@@ -69,7 +78,7 @@ GAIN = [
 
 def test_known_table(tmp_path, monkeypatch):
     run = project(tmp_path, monkeypatch, GAIN)
-    gain, model = datasheet_table.figure_rows(run, "fake")
+    gain, _, model = datasheet_table.figure_rows(run, "fake")
     assert gain["parameter"] == "Gain over 30 mV"
     assert gain["where"] == "tt, slow_cold; 2 samples at tt"
     assert gain["spread"] == (19.95, [19.999, 20.001], 20.05)
@@ -103,7 +112,24 @@ def test_command_bench_is_model(tmp_path, monkeypatch):
     run = project(tmp_path, monkeypatch, GAIN + ["agreement,tt,0.12,%,schematic"])
     (run / "spec" / "model" / "tt").mkdir(parents=True)
     (run / "spec" / "model" / "tt" / "command.log").write_text("")
-    assert datasheet_table.figure_rows(run, "fake")[1]["source"] == "model"
+    (run / "spec" / "model" / "tt" / "run.sp").write_text("* short bench\nxdut a b network\n.end\n")
+    assert datasheet_table.figure_rows(run, "fake")[2]["source"] == "model"
+
+
+def test_unknown_command_fails(tmp_path, monkeypatch):
+    run = project(tmp_path, monkeypatch, GAIN)
+    (run / "spec" / "gain" / "tt" / "command.log").write_text("")
+    with pytest.raises(SystemExit):
+        datasheet_table.figure_rows(run, "fake")
+
+
+def test_row_counts_at_its_own_corners_only(tmp_path, monkeypatch):
+    run = project(tmp_path, monkeypatch, GAIN + ["current,tt,4.4,uA,schematic", "current,fast_hot,6.0,uA,schematic"])
+    (run / "spec" / "top" / "tt").mkdir(parents=True)
+    (run / "spec" / "top" / "tt" / "run.sp").write_text("* top\nxdut a b snapina\n.end\n")
+    current = datasheet_table.figure_rows(run, "fake")[1]
+    assert current["spread"] == (4.4, [4.4], 4.4)
+    assert current["where"] == "tt"
 
 
 def test_row_without_run_fails(tmp_path, monkeypatch):

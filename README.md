@@ -103,11 +103,17 @@ The crossing runs are not part of CI. They run each block's shortest bench once 
 make crossings
 ```
 
-The datasheet's plots are drawn from a finished run by `scripts/plots.py`, which needs matplotlib (not part of CI):
+The datasheet's plots are drawn from a finished run by `scripts/plots.py`, which needs matplotlib (not part of CI), at the corner that `--corner` names (tt by default):
 
 ```
 python3 -m venv /tmp/plots && /tmp/plots/bin/pip install matplotlib
 /tmp/plots/bin/python scripts/plots.py build/signoff/snapina/spec --out doc
+```
+
+The datasheet's table of electrical characteristics is written between its markers by `scripts/datasheet_table.py` from the same run, with the least, typical and greatest value of each figure over the corners and samples:
+
+```
+python3 scripts/datasheet_table.py build/signoff/snapina build/signoff/gain_network build/signoff/ladder_array --run "the CI run of commit X"
 ```
 
 The drawn core, `gain_network` and `ladder_array`, is written by `layout/core.tcl` in Magic as `.mag` and GDS under `build/layout/` (part of `make`). The script prints each device's centroid offset and each net's track resistance, and fails when a bound is broken. Each cell has its own configuration of kind analog, with DRC, LVS and its bench on the extracted netlist:
