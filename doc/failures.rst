@@ -69,3 +69,6 @@ False ``ready`` in a supply ramp
 
 ``licon.8a`` in the routed logic
    Magic's DRC of the first ``6_final.gds`` of ``sar_logic`` found six ``licon.8a`` errors, two in each of the three ``clkdlybuf4s15_1`` input buffers. The flow had streamed its platform's own copy of the cell layouts, in which ``clkdlybuf4s15_1`` and ``clkdlybuf4s18_1`` carry the error; the kit's library under ``PDK_ROOT`` does not. ``flow/config.mk`` now streams the kit's GDS, and the final layout has no DRC error.
+
+DC points that never converge directly
+   In the runs that ``signoff`` makes, every operating point of the amplifier and every point of its DC sweeps falls back to dynamic gmin stepping, so a sweep point costs about as much as a fresh operating point (about 0.2 s at tt). A transfer bench in 1 mV steps took 36 s at tt. The OTA alone as a follower does the same, while single devices and ``bias_ref`` converge directly. The same deck run without the HSPICE compatibility mode of the ``.spiceinit`` that ``signoff`` writes needed gmin stepping at 3 of 11 points and gave ``out`` within 3 uV. The cause is not found. The ``transfer`` bench skips the direct Newton attempts that fail anyway (``noopiter``, ``itl2=10``), which gave the same gain error at tt, and takes 5 mV steps.

@@ -1,7 +1,7 @@
 import argparse
 import math
 
-from .runlog import MeasureError, read_columns, run_dir, run_measure
+from .runlog import MeasureError, nested_sweeps, read_columns, run_dir, run_measure
 
 
 def differential_gain(out_minus, out_plus, step):
@@ -11,22 +11,28 @@ def differential_gain(out_minus, out_plus, step):
     return sum(gains) / len(gains)
 
 
-def worst_cmrr_db(common, out_zero, out_minus, out_plus, step):
-    """Lowest CMRR over adjacent common-mode points, from outputs at -step, 0 and +step."""
+def segment_cmrr_db(common, out_zero, out_minus, out_plus, step):
+    """CMRR of each span between adjacent common-mode points, from outputs at -step, 0 and +step."""
     if not (len(common) == len(out_zero) == len(out_minus) == len(out_plus)) or len(common) < 2:
         raise MeasureError("common-mode sweeps differ in length or are too short")
     if step <= 0:
         raise MeasureError("differential step must be positive")
     gain = differential_gain(out_minus, out_plus, step)
-    worst = math.inf
+    segments = []
     for index in range(len(common) - 1):
         span = common[index + 1] - common[index]
         if span <= 0:
             raise MeasureError("common mode does not rise through the sweep")
         drift = abs(out_zero[index + 1] - out_zero[index]) / span
         ratio = gain / max(drift, 1e-12 * gain)
-        worst = min(worst, 20 * math.log10(ratio))
-    return worst, gain
+        segments.append(20 * math.log10(ratio))
+    return segments, gain
+
+
+def worst_cmrr_db(common, out_zero, out_minus, out_plus, step):
+    """Lowest CMRR over adjacent common-mode points."""
+    segments, gain = segment_cmrr_db(common, out_zero, out_minus, out_plus, step)
+    return min(segments), gain
 
 
 def split_nested(rows):
@@ -35,13 +41,7 @@ def split_nested(rows):
     Each row is (common mode, out, common mode, vref) as wrdata writes it; a sweep starts
     again where the common mode falls.
     """
-    sweeps = []
-    for row in rows:
-        if row[0] != row[2]:
-            raise MeasureError("the file's two scale columns differ")
-        if not sweeps or row[0] < sweeps[-1][-1][0]:
-            sweeps.append([])
-        sweeps[-1].append(row)
+    sweeps = nested_sweeps(rows)
     if len(sweeps) != 3:
         raise MeasureError(f"expected three common-mode sweeps, found {len(sweeps)}")
     commons = [[row[0] for row in sweep] for sweep in sweeps]

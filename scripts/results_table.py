@@ -30,13 +30,22 @@ def netlists_by_about(values_path, limits):
     return {limits[name]: ", ".join(sorted(found)) for name, found in kinds.items() if name in limits}
 
 
-def row_abouts(config_paths):
+def config_paths(name):
+    """The locked limits of a configuration, where it has any, and its own file."""
+    limits = Path(f"signoff/{name}.limits.toml")
+    return ([limits] if limits.exists() else []) + [Path(f"signoff/{name}.toml")]
+
+
+def config_rows(paths):
     import tomllib
+    return [row for path in paths for row in tomllib.loads(Path(path).read_text()).get("spec", [])]
+
+
+def row_abouts(paths):
     abouts, benches = {}, {}
-    for path in config_paths:
-        for row in tomllib.loads(Path(path).read_text()).get("spec", []):
-            abouts[row["name"]] = row.get("about", row["name"])
-            benches[abouts[row["name"]]] = row["figure"].split(".")[0]
+    for row in config_rows(paths):
+        abouts[row["name"]] = row.get("about", row["name"])
+        benches[abouts[row["name"]]] = row["figure"].split(".")[0]
     return abouts, benches
 
 
@@ -122,9 +131,7 @@ def render(run_folders, run_name):
         report = json.loads((folder / "report.json").read_text())
         verdicts.append(f"`{name}` `SIGNOFF {report['verdict'].upper()}`")
         # a configuration of the project's own, such as crossings, has no locked limits file
-        limits = Path(f"signoff/{name}.limits.toml")
-        configs = ([limits] if limits.exists() else []) + [Path(f"signoff/{name}.toml")]
-        abouts, benches = row_abouts(configs)
+        abouts, benches = row_abouts(config_paths(name))
         kinds = netlists_by_about(folder / "spec" / "values.csv", abouts)
         for row in beside_supply(read_table(folder / "spec" / "table.md")):
             kind = kinds.get(row["about"], "not measured")
@@ -148,6 +155,15 @@ def render(run_folders, run_name):
     return "\n".join(lines)
 
 
+def write_between(path, start, end, body, gap="\n"):
+    """Put body between the two marker lines of a document, in place of what stood there."""
+    text = path.read_text()
+    if start not in text or end not in text:
+        sys.exit(f"{path}: no markers {start!r} and {end!r}")
+    text = re.sub(re.escape(start) + ".*?" + re.escape(end), lambda _: f"{start}{gap}{body}{gap}{end}", text, flags=re.S)
+    path.write_text(text)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run_folders", type=Path, nargs="+",
@@ -155,12 +171,7 @@ def main():
     parser.add_argument("--run", required=True, help="words that name the run")
     parser.add_argument("--readme", type=Path, default=Path("README.md"))
     arguments = parser.parse_args()
-    text = arguments.readme.read_text()
-    if START not in text or END not in text:
-        sys.exit(f"{arguments.readme}: no results markers")
-    body = render(arguments.run_folders, arguments.run)
-    text = re.sub(re.escape(START) + ".*?" + re.escape(END), lambda _: f"{START}\n{body}\n{END}", text, flags=re.S)
-    arguments.readme.write_text(text)
+    write_between(arguments.readme, START, END, render(arguments.run_folders, arguments.run))
 
 
 if __name__ == "__main__":
