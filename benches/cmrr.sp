@@ -5,6 +5,10 @@
 .include $ROOT/benches/amp_fixture.spice
 .csparam vhi={vdd}
 
+* every operating point and sweep point of the amplifier falls back to gmin stepping in
+* these runs, so the direct Newton attempts that fail anyway are cut short to save time
+.options noopiter itl2=10
+
 * a code of 0 to 255 holds the trim there instead of searching
 .param trim_hold=-1
 .csparam hold={trim_hold}

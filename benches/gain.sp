@@ -5,6 +5,10 @@
 .include $ROOT/benches/amp_fixture.spice
 .csparam vhi={vdd}
 
+* every operating point and sweep point of the amplifier falls back to gmin stepping in
+* these runs, so the direct Newton attempts that fail anyway are cut short to save time
+.options noopiter itl2=10
+
 .control
 set num_threads=1
 set numdgt=10
