@@ -10,9 +10,9 @@ NETLISTS := $(addprefix $(BUILD)/,$(addsuffix .spice,$(LEAVES) $(GENERATED)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all setup netlists generated regenerate logic layout layout-png test check signoff crossings clean
+.PHONY: all setup netlists generated regenerate logic model layout layout-png test check signoff crossings clean
 
-all: netlists logic generated layout
+all: netlists logic model generated layout
 
 # python packages that the allocation and the measurements import
 setup:
@@ -58,6 +58,17 @@ $(BUILD)/sar_logic.json: rtl/sar_logic.sv scripts/synth_logic.tcl
 
 $(BUILD)/sar_logic.spice: $(BUILD)/sar_logic.json scripts/logic_netlist.py
 	$(PYTHON) scripts/logic_netlist.py $< -o $@
+
+# the Verilog-A model and the logic that runs beside it through d_cosim
+model: build/model/snapina.osdi build/model/sar_logic.vvp
+
+build/model/snapina.osdi: model/snapina.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+build/model/sar_logic.vvp: rtl/sar_logic.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $<
 
 test:
 	$(PYTHON) -m pytest -q tests

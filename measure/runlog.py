@@ -49,6 +49,29 @@ def read_values(path, names):
     return found
 
 
+def read_all(path, names):
+    """Every value printed as `name = number` for each name, in order; every name must be there."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    found = {name: [] for name in names}
+    for line in path.read_text(errors="replace").splitlines():
+        match = _LINE.match(line)
+        if not match or match.group(1) not in found:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError as error:
+            raise MeasureError(f"{path}: cannot read {line.strip()!r}") from error
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}: {match.group(1)} is {value}")
+        found[match.group(1)].append(value)
+    missing = [name for name, values in found.items() if not values]
+    if missing:
+        raise MeasureError(f"{path}: no value for {', '.join(missing)}")
+    return found
+
+
 def read_columns(path, columns):
     """Rows of a wrdata file, each with exactly `columns` numbers."""
     path = Path(path)
