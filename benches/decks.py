@@ -64,6 +64,7 @@ def link_logic(folder):
     """The compiled logic beside the deck, since ngspice lowers the case of a path in sim_args."""
     if not LOGIC.is_file() or not MODEL.is_file():
         raise SimulationError(f"{LOGIC} or {MODEL} is missing: run make model")
+    Path(folder).mkdir(parents=True, exist_ok=True)
     place = Path(folder) / LOGIC.name
     place.unlink(missing_ok=True)
     shutil.copyfile(LOGIC, place)

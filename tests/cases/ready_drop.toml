@@ -1,0 +1,18 @@
+about = "ready falls in the search for 100 us, so the search starts over"
+
+[model]
+gain = 20.0
+noise_gain = 21.0
+tau_us = 17.0
+lsb_uv = 125.0
+offset_mv = 8.3
+trip_mv = -0.1
+
+[sequence]
+stop_us = 3550
+en_us = [50]
+ready_us = [60, 1000, 1100]
+
+[expect]
+code = 194
+done_cycles = [28]
