@@ -1,21 +1,8 @@
 * supplies, shunt and digital controls of the amplifier benches; benches/amp_fixture.spice
 * adds the whole amplifier and its load, and the stability bench its amplifier with the loop broken
-* supplies and references
-vsupply vdd 0 {vdd}
-vreference vref_source 0 0.9
-rreference vref_source vref 100
+.include $ROOT/benches/amp_supplies.spice
 
-* shunt: inn at the common mode, inp above it by vdiff
-vcommon common 0 0
-vdiff inp_source common 0
-rinp inp_source inp 10
-rinn common inn 10
-
-* digital controls through 1k
-venable en_source 0 {vdd}
-renable en_source en 1k
-vcal cal_source 0 {vdd}
-rcal cal_source cal 1k
+* trim code through 1k, at mid-code
 vb7 b7 0 {vdd}
 vb6 b6 0 0
 vb5 b5 0 0

@@ -20,12 +20,28 @@ class SimulationError(Exception):
 
 
 def deck(path, **replace):
-    """A deck's lines less its title and .end, with $ROOT and the given $NAMEs filled in."""
-    text = Path(ROOT, path).read_text()
+    """A deck's lines less its title and .end, with $ROOT and the given $NAMEs filled in and
+    the project's own includes written out."""
+    lines = []
+    for line in _lines(Path(ROOT, path), replace)[1:]:
+        if line.strip().lower() != ".end":
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def _lines(path, replace):
+    text = path.read_text()
     for name, value in {"ROOT": ROOT, **replace}.items():
         text = re.sub(rf"\${name}\b", str(value), text)
-    lines = text.splitlines()[1:]
-    return "\n".join(line for line in lines if line.strip().lower() != ".end")
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"""\s*\.include\s+['"]?([^'"\s]+)""", line, re.I)
+        place = match and Path(path.parent, match[1])
+        if place and ROOT in place.resolve().parents:
+            lines += _lines(place, replace)
+        else:
+            lines.append(line)
+    return lines
 
 
 def errors(text):

@@ -32,9 +32,9 @@ def parameters(folder):
     transistors(folder, "ratio", "benches/ratio.sp")
     transistors(folder, "ota", "benches/ota_gain.sp")
 
-    trim = read_all(folder / "trim.log", ["mid_out", "mid_vref", "below_out", "bit_out", "corner"])
+    trim = read_all(folder / "trim.log", ["mid_out", "mid_vref", "below_out", "bit_out", "early_out", "late_out"])
     ratio_n, ratio_p = read_all(folder / "ratio.log", ["ratio_vv"])["ratio_vv"]
-    open_loop = read_all(folder / "ota.log", ["ota_gain"])["ota_gain"]
+    open_loop = read_values(folder / "ota.log", ["ota_gain"])["ota_gain"]
     trip = read_values(folder / "latch.log", ["latch_trip_mv"])["latch_trip_mv"] * 1e-3
 
     noise_gain = 1 + ratio_n
@@ -43,7 +43,7 @@ def parameters(folder):
         "gain": model.differential_gain(ratio_n, ratio_p, open_loop),
         "noise_gain": noise_gain,
         "offset": (trim["mid_out"][0] - trim["mid_vref"][0]) / noise_gain,
-        "tau": model.settling_tau(trim["corner"][0]),
+        "tau": model.settling_tau(30e-6, trim["early_out"][0], trim["late_out"][0], trim["bit_out"][0]),
         "trip": trip,
     }
     found |= {f"weight{bit}": weight for bit, weight in enumerate(weights)}
@@ -65,7 +65,7 @@ def main():
     code = model.code_of(run["trim_level"], float(setting("VDD")))
 
     transistors(folder, "gain", "benches/model_gain.sp", CODE=code)
-    gain = read_values(folder / "gain.log", ["repeat_out", "high_out", "high_vref", "low_out", "low_vref"])
+    gain = read_values(folder / "gain.log", ["repeat_out", "low_out", "low_vref", "high_out", "high_vref"])
     repeat_uv = 1e6 * abs(gain["repeat_out"] - mid_out) / found["noise_gain"]
     if repeat_uv > REPEAT_UV:
         raise MeasureError(f"mid-code offset moved by {repeat_uv:.3g} uV between the two amplifier runs, "

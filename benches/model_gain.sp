@@ -1,45 +1,27 @@
 * snapina gain at the code that the model found, with the mid-code offset repeated from benches/model_trim.sp
 .include $ROOT/cells/trim_dac.spice
 .include $ROOT/cells/snapina.spice
-.include $ROOT/benches/amp_sources.spice
+.include $ROOT/benches/amp_supplies.spice
+.include $ROOT/benches/code_sweep.spice
 .include $ROOT/benches/amp_fixture.spice
 .csparam vhi={vdd}
-.csparam code=$CODE
 
 .control
 set num_threads=1
 set numdgt=10
 
-* calibration mode at mid-code, as in benches/model_trim.sp
-op
-let repeat_out = v(out)
-let repeat_vref = v(vref)
-print repeat_out repeat_vref
+* mid-code in calibration mode for 300 us as in benches/model_trim.sp, then amplify mode
+* at the model's code with -25 mV for 200 us and +25 mV for 200 us
+alter @vcode[pwl] = [ 0 128 300u 128 300.01u $CODE 710u $CODE ]
+alter @vcal[pwl] = [ 0 $&vhi 300u $&vhi 300.01u 0 710u 0 ]
+alter @vdiff[pwl] = [ 0 0 300u 0 300.01u -0.025 500u -0.025 500.01u 0.025 710u 0.025 ]
 
-* the model's code, MSB first
-let weight = 128
-let rest = code
-foreach bit vb7 vb6 vb5 vb4 vb3 vb2 vb1 vb0
-  if rest ge weight
-    alter $bit dc = $&vhi
-    let rest = rest - weight
-  else
-    alter $bit dc = 0
-  end
-  let weight = weight / 2
-end
-
-* amplify mode at +25 and -25 mV
-alter vcal dc = 0
-alter vdiff dc = 0.025
-op
-let high_out = v(out)
-let high_vref = v(vref)
-print high_out high_vref
-alter vdiff dc = -0.025
-op
-let low_out = v(out)
-let low_vref = v(vref)
-print low_out low_vref
+* a transient from zero, as in benches/model_trim.sp
+tran 1u 710u 0 5u uic
+meas tran repeat_out find v(out) at=300u
+meas tran low_out find v(out) at=500u
+meas tran low_vref find v(vref) at=500u
+meas tran high_out find v(out) at=700u
+meas tran high_vref find v(vref) at=700u
 .endc
 .end

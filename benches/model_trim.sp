@@ -1,47 +1,31 @@
-* snapina raw offset at mid-code, trim bit weights and closed-loop bandwidth for the model
+* snapina raw offset at mid-code and trim bit weights for the model
 .include $ROOT/cells/trim_dac.spice
 .include $ROOT/cells/snapina.spice
-.include $ROOT/benches/amp_sources.spice
+.include $ROOT/benches/amp_supplies.spice
+.include $ROOT/benches/code_sweep.spice
 .include $ROOT/benches/amp_fixture.spice
-.csparam vhi={vdd}
 
 .control
 set num_threads=1
 set numdgt=10
 
-* calibration mode, both arms on inn at 0 V
-op
-let mid_out = v(out)
-let mid_vref = v(vref)
-print mid_out mid_vref
+* codes 128, 127, then 128 with each lower bit, 150 us each after a start of 300 us
+alter @vcode[pwl] = [ 0 128 300u 128 300.01u 127 450u 127 450.01u 129 600u 129 600.01u 130 750u 130 750.01u 132
++ 900u 132 900.01u 136 1050u 136 1050.01u 144 1200u 144 1200.01u 160 1350u 160 1350.01u 192 1510u 192 ]
 
-* one code below mid-code, then each lower bit on top of it
-foreach bit vb6 vb5 vb4 vb3 vb2 vb1 vb0
-  alter $bit dc = $&vhi
-end
-alter vb7 dc = 0
-op
-let below_out = v(out)
-print below_out
-foreach bit vb6 vb5 vb4 vb3 vb2 vb1 vb0
-  alter $bit dc = 0
-end
-alter vb7 dc = $&vhi
-foreach bit vb6 vb5 vb4 vb3 vb2 vb1 vb0
-  alter $bit dc = $&vhi
-  op
-  let bit_out = v(out)
-  print bit_out
-  alter $bit dc = 0
+* a transient from zero in calibration mode, both arms on inn at 0 V; operating points
+* are avoided, since gmin and source stepping can settle bias_ref in a second state with
+* 10 % more current that a transient leaves
+tran 1u 1510u 0 5u uic
+meas tran mid_out find v(out) at=300u
+meas tran mid_vref find v(vref) at=300u
+meas tran below_out find v(out) at=450u
+foreach end 1510u 1350u 1200u 1050u 900u 750u 600u
+  meas tran bit_out find v(out) at=$end
 end
 
-* amplify mode at mid-code, closed-loop bandwidth for the settling time constant
-alter vcal dc = 0
-alter vdiff ac = 1
-ac dec 20 100 1e6
-meas ac low_db find vdb(out) at=100
-let corner_db = low_db - 3
-meas ac corner when vdb(out)=$&corner_db fall=1
-print corner
+* settling from the step at 1350 us, about 100 mV at out
+meas tran early_out find v(out) at=1360u
+meas tran late_out find v(out) at=1390u
 .endc
 .end

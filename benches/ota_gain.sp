@@ -1,9 +1,9 @@
-* snapina OTA open-loop gain in the loop's conditions, at out near 0.4, 0.9 and 1.4 V
+* snapina OTA open-loop gain at a millihertz, in the loop's conditions at mid-code
 .include $ROOT/cells/trim_dac.spice
 .include $ROOT/benches/amp_sources.spice
 
 * amplifier built from its blocks; a large inductor closes the loop for the operating
-* point, and a large capacitor holds the inverting input for the millihertz AC point
+* point, and a large capacitor holds the inverting input for AC
 xbias vdd 0 en vbp vbn ready bias_ref
 xswitch vdd 0 cal inp inn armp armn nodep noden trackp trackn input_switch
 xnetwork armp armn nodep noden trackp trackn vref out 0 gain_network
@@ -21,16 +21,11 @@ xlatch vdd 0 latch_clk out vref cmp strongarm
 set num_threads=1
 set numdgt=10
 
+* amplify mode at zero input
 alter vcal dc = 0
 alter vdiff ac = 1
-foreach level -0.025 0 0.025
-  alter vdiff dc = $level
-  op
-  let ota_out = v(out)
-  print ota_out
-  ac lin 1 1e-3 1e-3
-  let ota_gain = mag(v(out)/(v(nodep) - v(sense)))
-  print ota_gain
-end
+ac lin 1 1e-3 1e-3
+let ota_gain = mag(v(out)/(v(nodep) - v(sense)))
+print ota_gain
 .endc
 .end

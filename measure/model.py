@@ -31,27 +31,24 @@ def trim_from_mid(weights, code):
 
 
 def differential_gain(ratio_n, ratio_p, open_loop):
-    """Closed-loop differential gain from each arm's R2/R1 and the OTA's open-loop gain.
-
-    open_loop holds the gains at the bottom, middle and top of the output's swing; their
-    reciprocals are averaged by Simpson's rule, because the gain over the swing follows
-    the mean of 1/A.
-    """
+    """Closed-loop differential gain from each arm's R2/R1 and the OTA's open-loop gain."""
     if ratio_n <= 0 or ratio_p <= 0:
         raise MeasureError("a resistor ratio is not positive")
-    if len(open_loop) != 3 or any(gain <= 0 for gain in open_loop):
-        raise MeasureError("expected three positive open-loop gains")
+    if open_loop <= 0:
+        raise MeasureError("the open-loop gain is not positive")
     ideal = 0.5 * (ratio_p * (1 + ratio_n) / (1 + ratio_p) + ratio_n)
-    inverse = (1 / open_loop[0] + 4 / open_loop[1] + 1 / open_loop[2]) / 6
-    loop = 1 / (inverse * (1 + ratio_n))
+    loop = open_loop / (1 + ratio_n)
     return ideal * loop / (1 + loop)
 
 
-def settling_tau(corner_hz):
-    """Time constant of a first-order closed loop from its -3 dB frequency."""
-    if corner_hz <= 0:
-        raise MeasureError("the closed-loop corner must be positive")
-    return 1 / (2 * math.pi * corner_hz)
+def settling_tau(interval, early, late, settled):
+    """Time constant of a first-order step from two samples an interval apart and its settled value."""
+    if interval <= 0:
+        raise MeasureError("the samples must be in time order")
+    ratio = (early - settled) / (late - settled) if late != settled else 0
+    if ratio <= 1:
+        raise MeasureError("out does not settle monotonically after the step")
+    return interval / math.log(ratio)
 
 
 def agreement_pct(model_gain, transistor_gain):

@@ -64,19 +64,13 @@ def test_trim_counts_from_mid_code():
 # closed-loop gain
 
 def test_matched_arms_and_endless_loop_gain_give_the_ratio():
-    assert model.differential_gain(20.0, 20.0, [1e15] * 3) == pytest.approx(20.0, rel=1e-12)
+    assert model.differential_gain(20.0, 20.0, 1e15) == pytest.approx(20.0, rel=1e-12)
 
 
 def test_loop_gain_lowers_the_gain():
     # A = 21000 gives a loop gain of 1000, so the gain is 20 * 1000 / 1001
-    assert model.differential_gain(20.0, 20.0, [21000.0] * 3) == pytest.approx(20 * 1000 / 1001, rel=1e-9)
-
-
-def test_low_gain_at_one_end_counts_a_sixth():
-    inverse = (1 / 10500 + 4 / 21000 + 1 / 21000) / 6
-    expected = 20 / (1 + inverse * 21)
-    assert model.differential_gain(20.0, 20.0, [10500.0, 21000.0, 21000.0]) == pytest.approx(expected, rel=1e-9)
-    assert model.differential_gain(20.0, 20.0, [21000.0, 21000.0, 10500.0]) == pytest.approx(expected, rel=1e-9)
+    assert model.differential_gain(20.0, 20.0, 21000.0) == pytest.approx(20 * 1000 / 1001, rel=1e-9)
+    assert model.differential_gain(20.0, 20.0, 10500.0) == pytest.approx(20 * 500 / 501, rel=1e-9)
 
 
 @pytest.mark.parametrize("ratio_n, ratio_p", [(20.2, 19.8), (19.8, 20.2)])
@@ -85,18 +79,26 @@ def test_unequal_arms_match_the_circuit(ratio_n, ratio_p):
     def out(armp, armn):
         return (ratio_p * armp + 0.9) / (1 + ratio_p) * (1 + ratio_n) - ratio_n * armn
     expected = (out(0.1005, 0.0995) - out(0.0995, 0.1005)) / 2e-3
-    assert model.differential_gain(ratio_n, ratio_p, [1e15] * 3) == pytest.approx(expected, rel=1e-9)
+    assert model.differential_gain(ratio_n, ratio_p, 1e15) == pytest.approx(expected, rel=1e-9)
 
 
-def test_missing_open_loop_gain_fails():
+def test_negative_open_loop_gain_fails():
     with pytest.raises(MeasureError):
-        model.differential_gain(20.0, 20.0, [1e5, 1e5])
+        model.differential_gain(20.0, 20.0, -1e5)
 
 
-def test_tau_of_a_first_order_loop():
-    assert model.settling_tau(10e3) == pytest.approx(15.915e-6, rel=1e-4)
+@pytest.mark.parametrize("step", [0.1, -0.1])
+def test_tau_of_a_first_order_step(step):
+    def out(time):
+        return 0.8 + step * math.exp(-time / 15e-6)
+    assert model.settling_tau(30e-6, out(10e-6), out(40e-6), 0.8) == pytest.approx(15e-6, rel=1e-9)
+
+
+def test_step_that_does_not_settle_fails():
     with pytest.raises(MeasureError):
-        model.settling_tau(0.0)
+        model.settling_tau(30e-6, 0.81, 0.82, 0.8)
+    with pytest.raises(MeasureError):
+        model.settling_tau(-30e-6, 0.82, 0.81, 0.8)
 
 
 @pytest.mark.parametrize("pair", [(20.06, 20.0), (19.94, 20.0)])
