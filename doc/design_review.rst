@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was drawn, and again for the cases belo
      - A smooth model comparator hands the logic a level between the rails, which reads as X.
      - minor
      - The model's comparator regenerates to a rail within 1 us while ``latch_clk`` is high.
-     - logic bench around the model (not built yet)
+     - ``logic_bench``: ``benches/search.py`` reads the logic's outputs as ngspice's event nodes and fails a case on any x (a model whose ``cmp`` sat at half the supply failed 15 of 16 cases)
    * - B1
      - Gain error summed to 1.16 % with the older fixed-width resistor model.
      - rejected
@@ -116,17 +116,17 @@ The plan was reviewed before any circuit was drawn, and again for the cases belo
      - A model that counts the trim from code 0 ends a sample with -2 mV of raw offset at code 0.
      - serious
      - The model counts the trim from code 128.
-     - not built yet (the model and its logic case at -2 mV)
+     - the cases ``minus_2mv`` (code 112, latch trip -0.2 mV) and ``minus_2mv_latch_above`` (code 111, trip +0.2 mV) of ``logic_bench``
    * - P4
      - The model's mismatch samples run at tt only, while fast_hot has the worst nominal residual.
      - serious
      - A row of the project's own holds the model's offset over 30 samples at slow_cold and fast_hot.
-     - not built yet (the model)
+     - ``offset_calibrated_model_corners``; samples 1 to 4 at slow_cold and fast_hot give 182.6 uV at most (``signoff sim``, not the whole 30)
    * - P5
      - A model gain copied from the closed-loop gain bench would agree with the transistors whatever the model did.
      - minor
      - The model's gain comes from the network's ratio and the OTA's loop gain, each from its own block bench.
-     - not built yet (``model_agreement``)
+     - ``model_agreement``: 0.0063 %, 0.0483 % and 0.0005 % at tt, slow_cold and fast_hot; the ``switch_length`` fault, a length slip in S_N that the network's ratio does not see, reads 1.03 % at tt
    * - P6
      - Extraction is capacitance only, so track resistance in the gain network is in no simulation.
      - minor

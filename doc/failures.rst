@@ -66,3 +66,12 @@ Supply current ringing in the start-up bench
 
 False ``ready`` in a supply ramp
    In the crossing runs of commit 13ad749 at sf, 1.62 V and -40 C the ``startup`` bench found the logic out of its reset state at the end of the supply ramp with ``en`` tied high (``start_us`` = 10000, the bench's mark for a lost reset). ``bias_ref`` alone on the same ramp showed the cause at every corner, the three sign-off corners included. When the start-up kick pulled ``vbp`` to ground, the gate-drain capacitance of MC1 pulled the detector node ``c`` below ground for under 1 us, while the same kick drove the second detector ``a`` high and the supply detector, with no reference current yet, still read a good supply. ``ready`` rose to between 0.68 V and 1.13 V for that time, at 1.05 V of supply at tt and 1.16 V at sf_cold, and a runt pulse reached the asynchronous reset of the logic's synchroniser. The NOR of the flags now drives a filter. Its node ``r`` starts at zero on a 0.5 pF MIM capacitor and is charged by one ``vbn`` unit mirrored up, so ``ready`` rises only after the flags have held for about 4 us with the reference carrying current, and falls at once with them. A keeper holds ``r`` and turns the charging branch off once ``ready`` is high, so the supply current is unchanged. A first filter that discharged its node from the supply read as ready while that node was still charging at power-up, and gave a 6 us false ``ready`` at 0.93 V of supply at sf_cold. The ``startup`` bench now prints ``ready_rises``, the count of rising edges of ``ready`` past half the supply once the supply exceeds 1 V in the ramp (below that the cells do not work yet at the cold corners), and ``signoff/crossings.toml`` holds it to one at fast_cold and sf_cold. With the netlist of the old ``bias_ref`` the bench counts two rises at tt and at sf_cold, where the reset is lost again, and with the filter it counts one at every corner and crossing (commit 2e47f73).
+
+Clock read as two rising edges by the logic in Icarus
+   In the first run of the model with the logic through ``d_cosim``, ``done`` rose at 1.81 ms instead of 2.31 ms. The clock entered the logic through an ``adc_bridge`` with an unknown band between 30 % and 70 % of the supply, so each 10 ns edge went from 0 to x and then to 1, and Verilog takes both as rising edges. The bench's own edges (``clk``, ``en``, ``ready``) are now read at half the supply, and only ``cmp`` keeps the unknown band, so that a latch left between the rails still reaches the logic as x.
+
+Power-up state of the model's output latch
+   The model's SR output latch has two stable states and, at a constant supply, the operating point left it at the unstable middle, which put ``cmp`` at half the supply. ``analysis("static")`` in OpenVAF did not select a branch for ngspice's operating point before a transient, so it could not preset the latch. The latch is now pulled low while the supply is under 0.5 V, and the model's benches ramp the supply from zero as ``top`` does.
+
+Second DC state of ``bias_ref``
+   In the first model bench the trim weights of slow_cold sample 4 came out as 1.18 mV for bit 0 and 0.60 mV for bit 2, and the model's residual read 389.7 uV. Of the nine operating points, some settled ``bias_ref`` with ``vbn`` at 614.6 mV and others at 625.0 mV, with 10 % more current and ``ready`` 3 mV above the supply. Source stepping finds the second state every time and gmin stepping finds either. A transient started from that state returns to the first within 1 ms, and a transient from zero reaches the first, so the second is an artefact of the operating point and not a state that the circuit holds. The model bench now takes the raw offset, the bit weights, the settling and the transistor gain from transients from zero with the code stepped by a source, and no longer from operating points. A DC sweep of the code kept neither state, because its continuation failed at most codes and fell back to stepping. The other benches of the amplifier (``offset``, ``gain``, ``cmrr``, ``stability``, ``noise``, ``bandwidth``) still take operating points, and were not run here to see which state each sample settles in.

@@ -28,25 +28,7 @@ def run_dir():
 
 def read_values(path, names):
     """Last value printed as `name = number` for each name; every name must be there."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = _LINE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError as error:
-            raise MeasureError(f"{path}: cannot read {line.strip()!r}") from error
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}: {match.group(1)} is {value}")
-        found[match.group(1)] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError(f"{path}: no value for {', '.join(missing)}")
-    return found
+    return {name: values[-1] for name, values in read_all(path, names).items()}
 
 
 def read_all(path, names):
