@@ -72,3 +72,12 @@ False ``ready`` in a supply ramp
 
 DC points that never converge directly
    In the runs that ``signoff`` makes, every operating point of the amplifier and every point of its DC sweeps falls back to dynamic gmin stepping, so a sweep point costs about as much as a fresh operating point (about 0.2 s at tt). A transfer bench in 1 mV steps took 36 s at tt. The OTA alone as a follower does the same, while single devices and ``bias_ref`` converge directly. The same deck run without the HSPICE compatibility mode of the ``.spiceinit`` that ``signoff`` writes needed gmin stepping at 3 of 11 points and gave ``out`` within 3 uV. The cause is not found. The ``transfer`` bench skips the direct Newton attempts that fail anyway (``noopiter``, ``itl2=10``), which gave the same gain error at tt, and takes 5 mV steps.
+
+Clock read as two rising edges by the logic in Icarus
+   In the first run of the model with the logic through ``d_cosim``, ``done`` rose at 1.81 ms instead of 2.31 ms. The clock entered the logic through an ``adc_bridge`` with an unknown band between 30 % and 70 % of the supply, so each 10 ns edge went from 0 to x and then to 1, and Verilog takes both as rising edges. The bench's own edges (``clk``, ``en``, ``ready``) are now read at half the supply, and only ``cmp`` keeps the unknown band, so that a latch left between the rails still reaches the logic as x.
+
+Power-up state of the model's output latch
+   The model's SR output latch has two stable states and, at a constant supply, the operating point left it at the unstable middle, which put ``cmp`` at half the supply. ``analysis("static")`` in OpenVAF did not select a branch for ngspice's operating point before a transient, so it could not preset the latch. The latch is now pulled low while the supply is under 0.5 V, and the model's benches ramp the supply from zero as ``top`` does.
+
+Second DC state of ``bias_ref``
+   In the first model bench the trim weights of slow_cold sample 4 came out as 1.18 mV for bit 0 and 0.60 mV for bit 2, and the model's residual read 389.7 uV. Of the nine operating points, some settled ``bias_ref`` with ``vbn`` at 614.6 mV and others at 625.0 mV, with 10 % more current and ``ready`` 3 mV above the supply. Source stepping finds the second state every time and gmin stepping finds either. A transient started from that state returns to the first within 1 ms, and a transient from zero reaches the first, so the second is an artefact of the operating point and not a state that the circuit holds. The model bench now takes the raw offset, the bit weights, the settling and the transistor gain from transients from zero with the code stepped by a source, and no longer from operating points. A DC sweep of the code kept neither state, because its continuation failed at most codes and fell back to stepping. The other benches of the amplifier (``offset``, ``gain``, ``cmrr``, ``stability``, ``noise``, ``bandwidth``) still take operating points, and were not run here to see which state each sample settles in.

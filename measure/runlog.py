@@ -26,14 +26,20 @@ def run_dir():
     return Path(folder)
 
 
-def _printed(path, names):
-    """Each value printed as `name = number` for one of the names, in order, as (name, value)."""
+def read_values(path, names):
+    """Last value printed as `name = number` for each name; every name must be there."""
+    return {name: values[-1] for name, values in read_all(path, names).items()}
+
+
+def read_all(path, names):
+    """Every value printed as `name = number` for each name, in order; every name must be there."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
+    found = {name: [] for name in names}
     for line in path.read_text(errors="replace").splitlines():
         match = _LINE.match(line)
-        if not match or match.group(1) not in names:
+        if not match or match.group(1) not in found:
             continue
         try:
             value = float(match.group(2))
@@ -41,13 +47,8 @@ def _printed(path, names):
             raise MeasureError(f"{path}: cannot read {line.strip()!r}") from error
         if not math.isfinite(value):
             raise MeasureError(f"{path}: {match.group(1)} is {value}")
-        yield match.group(1), value
-
-
-def read_values(path, names):
-    """Last value printed as `name = number` for each name; every name must be there."""
-    found = dict(_printed(path, names))
-    missing = [name for name in names if name not in found]
+        found[match.group(1)].append(value)
+    missing = [name for name, values in found.items() if not values]
     if missing:
         raise MeasureError(f"{path}: no value for {', '.join(missing)}")
     return found
@@ -55,10 +56,7 @@ def read_values(path, names):
 
 def read_series(path, name):
     """Every value printed as `name = number`, in order; there must be at least one."""
-    series = [value for _, value in _printed(path, [name])]
-    if not series:
-        raise MeasureError(f"{path}: no value for {name}")
-    return series
+    return read_all(path, [name])[name]
 
 
 def read_columns(path, columns):
