@@ -6,6 +6,10 @@
 .include $ROOT/benches/amp_fixture.spice
 .csparam vhi={vdd}
 
+* at the default reltol the settled output wanders by up to 50 uV from step to step (2 uV
+* input-referred), so two runs of one sample differ, and the lowest bit weight is 2 % off
+.options reltol=1e-4
+
 .control
 set num_threads=1
 set numdgt=10

@@ -81,3 +81,6 @@ Power-up state of the model's output latch
 
 Second DC state of ``bias_ref``
    In the first model bench the trim weights of slow_cold sample 4 came out as 1.18 mV for bit 0 and 0.60 mV for bit 2, and the model's residual read 389.7 uV. Of the nine operating points, some settled ``bias_ref`` with ``vbn`` at 614.6 mV and others at 625.0 mV, with 10 % more current and ``ready`` 3 mV above the supply. Source stepping finds the second state every time and gmin stepping finds either. A transient started from that state returns to the first within 1 ms, and a transient from zero reaches the first, so the second is an artefact of the operating point and not a state that the circuit holds. The model bench now takes the raw offset, the bit weights, the settling and the transistor gain from transients from zero with the code stepped by a source, and no longer from operating points. A DC sweep of the code kept neither state, because its continuation failed at most codes and fell back to stepping. The other benches of the amplifier (``offset``, ``gain``, ``cmrr``, ``stability``, ``noise``, ``bandwidth``) still take operating points, and were not run here to see which state each sample settles in.
+
+Two runs of one sample that did not repeat
+   In the CI run of commit 2487370 the ``model`` bench stopped at fast_hot sample 26, because the mid-code output of its second amplifier run differed from the first by 52 uV (2.49 uV input-referred, against the bench's 0.5 uV bound for the same sample). Both runs were rerun by hand from that run's decks. At the default reltol of 1e-3 the settled output wandered by up to 50 uV from one time step to the next in both, and their time steps had parted before 50 us. With ``.options reltol=1e-4`` in both decks the two runs gave 0.8990180 V to seven digits and held it from 200 us to 300 us, and the trim deck took 6.9 s instead of 2.7 s. The bound was kept, and both decks now run at reltol 1e-4.
