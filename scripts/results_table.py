@@ -67,11 +67,13 @@ def extracted_in_bench(folder, bench):
 
 
 def bench_seconds(spec_folder):
-    """Wall time of each bench run: from the deck that signoff wrote to the last log line of the run."""
+    """Wall time of each bench run: from the deck or command line that signoff wrote to the last log
+    line of the run."""
     times = {}
-    for deck in sorted(spec_folder.glob("*/*/run.sp")):
+    starts = [*spec_folder.glob("*/*/run.sp"), *spec_folder.glob("*/*/command.log.cmd")]
+    for deck in sorted(starts):
         folder = deck.parent
-        logs = [folder / name for name in ("run.log", "post.log") if (folder / name).exists()]
+        logs = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).exists()]
         if not logs:
             raise SystemExit(f"{folder}: the run left no log")
         seconds = max(log.stat().st_mtime for log in logs) - deck.stat().st_mtime
@@ -93,7 +95,7 @@ def render_times(run_folders):
     corners = sign_off + others + ["mismatch"]
     lines = [
         "",
-        "Wall time of each bench run in seconds, from the deck that `signoff` wrote to the last line of its "
+        "Wall time of each bench run in seconds, from the deck or command line that `signoff` wrote to the last line of its "
         "logs, with the runs sharing the machine's cores as `signoff run` schedules them; mismatch gives the "
         "least and greatest over its samples. A bench of another configuration than `snapina` names it.",
         "",
