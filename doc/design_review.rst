@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was drawn, and again for the cases belo
      - The first bench plan took 34 minutes of CI on 8 cores.
      - serious
      - DC benches are held to 10 s a run, AC and noise to 30 s, ``top`` to 8 minutes a corner.
-     - the table of bench times per corner that ``scripts/results_table.py`` writes into the README from each whole run. In the CI run of commit 7126636 ``gain`` and ``cmrr`` at slow_cold took 12.2 s and 11.2 s with eight runs sharing the cores, over the 10 s line (about 6 s and 7 s run alone), 10.0 s and 10.2 s in the run of commit 5bc2507, and 9.2 s and 9.4 s in that of 6ed7546; as the line is not met reliably it stands in ``signoff/pending``
+     - the table of bench times per corner that ``scripts/results_table.py`` writes into the README from each whole run. With eight runs sharing the cores ``gain`` and ``cmrr`` at slow_cold took 12.8 s and 16.6 s in the CI run of commit db1007e. Their decks now skip the direct Newton attempts that fail anyway, which gave the same figures in 8.6 s and 10.8 s in the run of commit 2487370 and in 12.4 s and 14.4 s in that of d136ec7, so the line is not met reliably and stands in ``signoff/pending``. The ``model`` bench took 14.0 s to 26.4 s a sample in the run of d136ec7, under its 30 s line, and the whole CI run 14 min 7 s
    * - B5
      - The supply budget left out the ``vref`` current.
      - minor
@@ -121,12 +121,12 @@ The plan was reviewed before any circuit was drawn, and again for the cases belo
      - The model's mismatch samples run at tt only, while fast_hot has the worst nominal residual.
      - serious
      - A row of the project's own holds the model's offset over 30 samples at slow_cold and fast_hot.
-     - ``offset_calibrated_model_corners``; samples 1 to 4 at slow_cold and fast_hot give 182.6 uV at most (``signoff sim``, not the whole 30)
+     - ``offset_calibrated_model_corners``: 185.14 uV at most over the 30 samples at slow_cold and fast_hot, against 148.23 uV at most over the 30 at tt (CI run of commit d136ec7)
    * - P5
      - A model gain copied from the closed-loop gain bench would agree with the transistors whatever the model did.
      - minor
      - The model's gain comes from the network's ratio and the OTA's loop gain, each from its own block bench.
-     - ``model_agreement``: 0.0063 %, 0.0483 % and 0.0005 % at tt, slow_cold and fast_hot; the ``switch_length`` fault, a length slip in S_N that the network's ratio does not see, reads 1.03 % at tt
+     - ``model_agreement``: 0.0484 % at most over the three corners (CI run of commit d136ec7); the ``switch_length`` fault, a length slip in S_N that the network's ratio does not see, read 1.03 % at tt in a ``signoff sim`` run of a patched copy of commit 2b94833 and is caught by the faults check of every CI run
    * - P6
      - Extraction is capacitance only, so track resistance in the gain network is in no simulation.
      - minor

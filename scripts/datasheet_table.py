@@ -9,19 +9,12 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from results_table import beside_supply, config_paths, config_rows, extracted_in_bench, write_between  # noqa: E402
+from results_table import beside_supply, bench_source, config_paths, config_rows, write_between  # noqa: E402
 
 START = ".. begin characteristics"
 END = ".. end characteristics"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 TYPICAL = "tt"
-
-# command benches, whose runs leave no deck to read
-COMMAND_SOURCES = {
-    "model": "model",
-    "logic": "model",
-    "flow": "routed logic (OpenROAD)",
-}
 
 
 def read_values(path):
@@ -104,20 +97,6 @@ def limit_words(row):
 def parameter_words(about):
     """A row's description without its closing words in parentheses, which the source column gives."""
     return re.sub(r"\s*\([^()]*\)$", "", about)
-
-
-def bench_source(folder, bench, netlists):
-    # a command may write decks of its own, so its log decides first
-    if list((folder / "spec" / bench).glob("*/command.log")):
-        if bench not in COMMAND_SOURCES:
-            raise SystemExit(f"{folder}: bench {bench} is a command whose source is not known")
-        return COMMAND_SOURCES[bench]
-    if list((folder / "spec" / bench).glob("*/run.sp")):
-        if netlists == {"layout"}:
-            return "extracted"
-        drawn = extracted_in_bench(folder, bench)
-        return "schematic" + (", extracted " + " and ".join(drawn) if drawn else "")
-    raise SystemExit(f"{folder}: bench {bench} left no run")
 
 
 def run_folder(argument):

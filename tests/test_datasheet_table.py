@@ -113,7 +113,7 @@ def test_command_bench_is_model(tmp_path, monkeypatch):
     (run / "spec" / "model" / "tt").mkdir(parents=True)
     (run / "spec" / "model" / "tt" / "command.log").write_text("")
     (run / "spec" / "model" / "tt" / "run.sp").write_text("* short bench\nxdut a b network\n.end\n")
-    assert datasheet_table.figure_rows(run, "fake")[2]["source"] == "model"
+    assert datasheet_table.figure_rows(run, "fake")[2]["source"] == "model, fed by transistor benches"
 
 
 def test_unknown_command_fails(tmp_path, monkeypatch):
