@@ -71,7 +71,7 @@ False ``ready`` in a supply ramp
    Magic's DRC of the first ``6_final.gds`` of ``sar_logic`` found six ``licon.8a`` errors, two in each of the three ``clkdlybuf4s15_1`` input buffers. The flow had streamed its platform's own copy of the cell layouts, in which ``clkdlybuf4s15_1`` and ``clkdlybuf4s18_1`` carry the error; the kit's library under ``PDK_ROOT`` does not. ``flow/config.mk`` now streams the kit's GDS, and the final layout has no DRC error.
 
 DC points that never converge directly
-   In the runs that ``signoff`` makes, every operating point of the amplifier and every point of its DC sweeps falls back to dynamic gmin stepping, so a sweep point costs about as much as a fresh operating point (about 0.2 s at tt). A transfer bench in 1 mV steps took 36 s at tt. The OTA alone as a follower does the same, while single devices and ``bias_ref`` converge directly. The same deck run without the HSPICE compatibility mode of the ``.spiceinit`` that ``signoff`` writes needed gmin stepping at 3 of 11 points and gave ``out`` within 3 uV. The cause is not found. The ``transfer`` bench skips the direct Newton attempts that fail anyway (``noopiter``, ``itl2=10``), which gave the same gain error at tt, and takes 5 mV steps.
+   In the runs that ``signoff`` makes, every operating point of the amplifier and every point of its DC sweeps falls back to dynamic gmin stepping, so a sweep point costs about as much as a fresh operating point (about 0.2 s at tt). A transfer bench in 1 mV steps took 36 s at tt. The OTA alone as a follower does the same, while single devices and ``bias_ref`` converge directly. The same deck run without the HSPICE compatibility mode of the ``.spiceinit`` that ``signoff`` writes needed gmin stepping at 3 of 11 points and gave ``out`` within 3 uV. The cause is not found. The ``transfer`` bench skips the direct Newton attempts that fail anyway (``noopiter``, ``itl2=10``), which gave the same gain error at tt, and takes 5 mV steps. The ``gain`` and ``cmrr`` benches do the same, with the same figures at every corner in the CI run of commit d136ec7. Fewer gmin steps (``gminsteps=3``) are not safe: on the slow_cold ``gain`` deck of that run the search ended at code 119 with a gain of 19.70.
 
 Clock read as two rising edges by the logic in Icarus
    In the first run of the model with the logic through ``d_cosim``, ``done`` rose at 1.81 ms instead of 2.31 ms. The clock entered the logic through an ``adc_bridge`` with an unknown band between 30 % and 70 % of the supply, so each 10 ns edge went from 0 to x and then to 1, and Verilog takes both as rising edges. The bench's own edges (``clk``, ``en``, ``ready``) are now read at half the supply, and only ``cmp`` keeps the unknown band, so that a latch left between the rails still reaches the logic as x.
