@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import decks  # noqa: E402
 from measure import model, offset  # noqa: E402
-from measure.runlog import MeasureError, read_all, read_values  # noqa: E402
+from measure.runlog import MeasureError, read_all, read_values, run_measure  # noqa: E402
 
 # the two runs of the amplifier hold the same sample only while their circuits are identical
 REPEAT_UV = 0.5
@@ -83,7 +83,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, decks.SimulationError) as error:
-        sys.exit(f"model bench: {error}")
+    run_measure(main, "model bench", (decks.SimulationError,))

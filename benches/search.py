@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import decks  # noqa: E402
 from measure import search  # noqa: E402
 from measure.model import BITS  # noqa: E402
-from measure.runlog import MeasureError  # noqa: E402
+from measure.runlog import MeasureError, run_measure  # noqa: E402
 
 CASES = decks.ROOT / "tests/cases"
 PERIOD_US = 125.0
@@ -144,7 +144,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, decks.SimulationError) as error:
-        sys.exit(f"search bench: {error}")
+    run_measure(main, "search bench", (decks.SimulationError,))

@@ -11,11 +11,12 @@ class MeasureError(Exception):
     pass
 
 
-def run_measure(main, prog):
-    """Run a bench's post script; a measurement that cannot be made exits non-zero with its reason."""
+def run_measure(main, prog, errors=()):
+    """Run a bench's script; a measurement or simulation that cannot be made (MeasureError or one of
+    errors) exits non-zero with its reason."""
     try:
         main()
-    except MeasureError as error:
+    except (MeasureError, *errors) as error:
         sys.exit(f"{prog}: {error}")
 
 
