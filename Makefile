@@ -40,11 +40,18 @@ $(BUILD)/%.spice: cells/generated/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(BUILD) $<
 	test -s $@
 
-# both drawn cells, .mag and GDS under build/layout
-layout: build/layout/ladder_array.gds
+# every drawn cell, each written as .mag and GDS under build/layout by a Magic session of its own
+DRAWN := $(filter-out core common,$(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
-build/layout/ladder_array.gds: layout/core.tcl cells/generated/gain_network.sch cells/generated/ladder_array.sch
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+layout: $(LAYOUTS)
+
+build/layout/gain_network.gds: layout/core.tcl cells/generated/gain_network.sch
+build/layout/ladder_array.gds: layout/core.tcl cells/generated/ladder_array.sch
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	test -s $@
 
 # the committed doc/*_layout.png
 layout-png: layout

@@ -1,7 +1,6 @@
-# draws gain_network and ladder_array from their generated schematics
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+# placement and routing of the resistor arrays, sourced by layout/gain_network.tcl and layout/ladder_array.tcl
 
-set out build/layout
+source [file join [file dirname [info script]] common.tcl]
 
 # unit tile
 set fingers 22
@@ -30,31 +29,6 @@ proc add {name key value} {
     upvar $name table
     if {![dict exists $table $key]} { dict set table $key 0.0 }
     dict set table $key [expr {[dict get $table $key] + $value}]
-}
-
-proc um {value} { return [format %.3fum $value] }
-
-proc paint_box {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc contact_box {kind x y w h} {
-    box values [um [expr {$x - $w / 2.0}]] [um [expr {$y - $h / 2.0}]] \
-        [um [expr {$x + $w / 2.0}]] [um [expr {$y + $h / 2.0}]]
-    sky130::${kind}_draw
-}
-
-# sheet resistance in ohm per square from the first extract style of the kit's tech file
-proc sheet_resistance {layer} {
-    set handle [open $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech]
-    set text [read $handle]
-    close $handle
-    if {![regexp "\n\\s*resist\\s+\\(all$layer\\)/\\S+\\s+(\\d+)" $text -> milliohm]} {
-        error "no sheet resistance for $layer in the tech file"
-    }
-    return [expr {$milliohm / 1000.0}]
 }
 
 # units from the generated schematic: device, top net, bottom net, length
@@ -233,7 +207,7 @@ proc tile_x {column} { upvar tile_width w; return [expr {$column * $w - $w / 2.0
 proc tile_y {row} { upvar row_y r tile_height h; return [expr {[dict get $r $row] - $h / 2.0}] }
 
 proc draw {cell schematic half_x half_y track_width track_space singles twins arms} {
-    global out fingers finger_length implant_margin terminal_inset terminal_bottom
+    global fingers finger_length implant_margin terminal_inset terminal_bottom
     global stub_width spine_width spine_pitch spine_slots channel_margin
     global single_bound_um arm_bound_ohm arm_match_ohm
 
@@ -547,37 +521,6 @@ proc draw {cell schematic half_x half_y track_width track_space singles twins ar
         puts [format "arms differ by %.2f ohm against %.0f ohm  %s" $spread $arm_match_ohm $verdict]
     }
 
-    select top cell
-    lassign [lmap v [box values] { expr {$v * 0.005} }] left bottom right top
-    puts [format "%s: %.1f x %.1f um, %.0f um2" $cell [expr {$right - $left}] [expr {$top - $bottom}] \
-              [expr {($right - $left) * ($top - $bottom)}]]
-    save $cell
-    if {![file exists $tile.mag]} {
-        load $tile
-        save $tile
-        load $cell
-    }
-    gds write $cell.gds
+    write_cell $cell
     return $failed
 }
-
-proc main {} {
-    global out
-    set root [pwd]
-    file delete -force $out
-    file mkdir $out
-    cd $out
-    set failed 0
-    incr failed [draw gain_network $root/cells/generated/gain_network.sch 2 2 2.0 0.6 {} \
-                     {1a 1b 2a 2b} {n {1a 2a} p {1b 2b}}]
-    # single tiles by impact on DNL and INL, as scripts/allocate.py reports it
-    incr failed [draw ladder_array $root/cells/generated/ladder_array.sch 5 2 1.0 0.6 \
-                     {series4 series3 series0 series1 series2 divbottom} {} {}]
-    return $failed
-}
-
-if {[catch {main} failed]} {
-    puts stderr "core.tcl: $failed"
-    exit 1
-}
-exit [expr {$failed ? 1 : 0}]

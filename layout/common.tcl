@@ -1,0 +1,66 @@
+# drawing helpers shared by the cell scripts; every script runs from the project's root
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/CELL.tcl
+
+set out build/layout
+
+proc um {value} { return [format %.3fum $value] }
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc contact_box {kind x y w h} {
+    box values [um [expr {$x - $w / 2.0}]] [um [expr {$y - $h / 2.0}]] \
+        [um [expr {$x + $w / 2.0}]] [um [expr {$y + $h / 2.0}]]
+    sky130::${kind}_draw
+}
+
+# sheet resistance in ohm per square from the first extract style of the kit's tech file
+proc sheet_resistance {layer} {
+    set handle [open $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech]
+    set text [read $handle]
+    close $handle
+    if {![regexp "\n\\s*resist\\s+\\(all$layer\\)/\\S+\\s+(\\d+)" $text -> milliohm]} {
+        error "no sheet resistance for $layer in the tech file"
+    }
+    return [expr {$milliohm / 1000.0}]
+}
+
+# A session draws one cell and writes it alone: two cells written in one session
+# were seen to lose most of the res_high_po implant of the second one's GDS.
+proc start_cell {cell} {
+    global out
+    file mkdir $out
+    cd $out
+    foreach stale [glob -nocomplain $cell.mag $cell.gds] { file delete $stale }
+    load $cell -silent
+}
+
+# saves the cell with every subcell that has no .mag yet, and writes its GDS
+proc write_cell {cell} {
+    load $cell
+    select top cell
+    lassign [lmap v [box values] { expr {$v * 0.005} }] left bottom right top
+    puts [format "%s: %.1f x %.1f um, %.0f um2" $cell [expr {$right - $left}] [expr {$top - $bottom}] \
+              [expr {($right - $left) * ($top - $bottom)}]]
+    save $cell
+    foreach child [cellname list children $cell] {
+        if {![file exists $child.mag]} {
+            load $child
+            save $child
+        }
+    }
+    load $cell
+    gds write $cell.gds
+}
+
+# runs a cell script's main proc; a broken bound or an error exits non-zero
+proc run_cell {script body} {
+    if {[catch {uplevel #0 $body} failed]} {
+        puts stderr "$script: $failed"
+        exit 1
+    }
+    exit [expr {$failed ? 1 : 0}]
+}
