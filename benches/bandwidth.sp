@@ -10,6 +10,11 @@ set num_threads=1
 set numdgt=10
 
 alter vcal dc = 0
+* first operating point, compared at the end with a transient from zero
+op
+let vbn_op = v(xdut.vbn)
+set firstplot = $curplot
+setplot const
 alter vdiff ac = 1
 ac dec 40 10 1e6
 meas ac low_db find vdb(out) at=10
@@ -17,5 +22,11 @@ let corner_db = low_db - 3
 meas ac bw when vdb(out)=$&corner_db fall=1
 let bw_khz = bw/1000
 print bw_khz
+
+* the first operating point against a transient from zero, which settles in the state that
+* bias_ref holds; source stepping can leave it in a second state with vbn about 10 mV higher
+tran 2u 1m uic
+let dc_state_uv = 1e6*abs({$firstplot}.vbn_op - v(xdut.vbn)[length(v(xdut.vbn)) - 1])
+print dc_state_uv
 .endc
 .end

@@ -17,6 +17,12 @@
 set num_threads=1
 set numdgt=10
 
+* first operating point, compared at the end with a transient from zero
+op
+let vbn_op = v(xdut.vbn)
+set firstplot = $curplot
+setplot const
+
 * trim search in calibration mode, as the logic does it
 * the code is summed from the kept bits, which saves a last operating point
 alter vb7 dc = 0
@@ -51,5 +57,11 @@ print code
 alter vcal dc = 0
 dc vcommon 0 0.3 0.1 vdiff -0.01 0.01 0.01
 wrdata cm_sweep.dat v(out) v(vref)
+
+* the first operating point against a transient from zero, which settles in the state that
+* bias_ref holds; source stepping can leave it in a second state with vbn about 10 mV higher
+tran 2u 1m uic
+let dc_state_uv = 1e6*abs({$firstplot}.vbn_op - v(xdut.vbn)[length(v(xdut.vbn)) - 1])
+print dc_state_uv
 .endc
 .end

@@ -10,6 +10,11 @@ set num_threads=1
 set numdgt=10
 
 alter vcal dc = 0
+* first operating point, compared at the end with a transient from zero
+op
+let vbn_op = v(xdut.vbn)
+set firstplot = $curplot
+setplot const
 alter vdiff ac = 1
 noise v(out) vdiff lin 1 1000 1000
 setplot noise1
@@ -22,5 +27,11 @@ print out_nv
 noise v(out) vdiff dec 10 1 1e6
 setplot previous
 wrdata noise.dat inoise_spectrum
+
+* the first operating point against a transient from zero, which settles in the state that
+* bias_ref holds; source stepping can leave it in a second state with vbn about 10 mV higher
+tran 2u 1m uic
+let dc_state_uv = 1e6*abs({$firstplot}.vbn_op - v(xdut.vbn)[length(v(xdut.vbn)) - 1])
+print dc_state_uv
 .endc
 .end

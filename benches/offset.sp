@@ -14,6 +14,8 @@ op
 let offset_raw_uv = 1e6*(v(out) - v(vref))/21
 print offset_raw_uv
 set midplot = $curplot
+set firstplot = $curplot
+let vbn_op = v(xdut.vbn)
 
 * trim range at the end codes, input-referred
 alter vb7 dc = 0
@@ -26,5 +28,11 @@ end
 op
 let trim_down_uv = 1e6*({$midplot}.out - v(out))/21
 print trim_down_uv
+
+* the first operating point against a transient from zero, which settles in the state that
+* bias_ref holds; source stepping can leave it in a second state with vbn about 10 mV higher
+tran 2u 1m uic
+let dc_state_uv = 1e6*abs({$firstplot}.vbn_op - v(xdut.vbn)[length(v(xdut.vbn)) - 1])
+print dc_state_uv
 .endc
 .end

@@ -24,6 +24,12 @@ xlatch vdd 0 latch_clk out vref cmp strongarm
 set num_threads=1
 set numdgt=10
 
+* first operating point, compared at the end with a transient from zero
+op
+let vbn_op = v(vbn)
+set firstplot = $curplot
+setplot const
+
 * trim search in calibration mode, as the logic does it
 * the code is summed from the kept bits, which saves a last operating point
 alter vb7 dc = 0
@@ -69,5 +75,11 @@ foreach level -0.03 0 0.03
   let open_loop_db = loop_gain_db + 20*log10(21)
   print open_loop_db crossover_khz pm_deg
 end
+
+* the first operating point against a transient from zero, which settles in the state that
+* bias_ref holds; source stepping can leave it in a second state with vbn about 10 mV higher
+tran 2u 1m uic
+let dc_state_uv = 1e6*abs({$firstplot}.vbn_op - v(vbn)[length(v(vbn)) - 1])
+print dc_state_uv
 .endc
 .end

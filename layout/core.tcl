@@ -286,13 +286,16 @@ proc draw {cell schematic half_x half_y track_width track_space singles twins ar
         }
         dict set channel $y [expr {$count * $track_pitch + 2 * $channel_margin}]
     }
+    # the top dummy row keeps the gap of the bottom one's channel, so that the ring is
+    # as far from the inner grid on every side
     set row_y [dict create 0 0.0]
     for {set y 1} {$y <= $half_y + 1} {incr y} {
-        set gap [expr {$y <= $half_y ? [dict get $channel $y] : 0.0}]
+        set gap [dict get $channel [expr {$y <= $half_y ? $y : -$half_y}]]
         dict set row_y $y [expr {[dict get $row_y [expr {$y - 1}]] + $tile_height + $gap}]
         dict set row_y -$y [expr {-[dict get $row_y $y]}]
     }
-    dict set row_y [expr {-$half_y - 1}] [expr {[dict get $row_y -$half_y] - $tile_height - [dict get $channel -$half_y]}]
+    set dummy_gap [expr {[dict get $row_y [expr {$half_y + 1}]] - [dict get $row_y $half_y] - $tile_height}]
+    puts [format "dummy ring %.2f um from the inner grid at top and bottom, abutting at the sides" $dummy_gap]
 
     # every site of the grid and its ring
     for {set column [expr {-$half_x - 1}]} {$column <= $half_x + 1} {incr column} {
@@ -351,7 +354,7 @@ proc draw {cell schematic half_x half_y track_width track_space singles twins ar
     # guard rings joined across every channel on li
     for {set column [expr {-$half_x - 1}]} {$column <= $half_x + 2} {incr column} {
         set x [tile_x $column]
-        for {set row -$half_y} {$row <= $half_y} {incr row} {
+        for {set row -$half_y} {$row <= $half_y + 1} {incr row} {
             paint_box li [expr {$x - 0.085}] [expr {[tile_y $row] + 0.05}] [expr {$x + 0.085}] \
                 [expr {[tile_y [expr {$row - 1}]] + $tile_height - 0.05}]
         }

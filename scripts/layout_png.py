@@ -1,4 +1,4 @@
-"""Writes doc/gain_network_layout.png and doc/ladder_array_layout.png from the GDS of make layout."""
+"""Writes doc/CELL_layout.png of every drawn cell from the GDS that make layout writes."""
 
 import argparse
 import sys
@@ -6,16 +6,20 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-CELLS = ("gain_network", "ladder_array")
+# every layout/CELL.tcl but the shared procs draws a cell
+SHARED = {"common", "core"}
 
 # layer, colour; everything else stays hidden
 LAYERS = [
-    ("65/20", 0x9a9a9a),   # diffusion of the guard rings
+    ("64/20", 0xe8f0d8),   # n-well
+    ("65/20", 0x9a9a9a),   # diffusion
     ("66/20", 0xf0c0c0),   # poly
     ("67/20", 0x8a5a9a),   # li1
     ("68/20", 0x3a6ad0),   # metal1
     ("69/20", 0xd09a2a),   # metal2
     ("70/20", 0x3aa060),   # metal3
+    ("89/44", 0xc04040),   # MIM capacitor top plate
+    ("71/20", 0x6a6a3a),   # metal4
 ]
 
 
@@ -47,7 +51,10 @@ def main(argv=None):
     parser.add_argument("--out", default="doc")
     parser.add_argument("--width", type=int, default=640)
     args = parser.parse_args(argv)
-    for cell in CELLS:
+    cells = sorted(path.stem for path in Path("layout").glob("*.tcl") if path.stem not in SHARED)
+    if not cells:
+        raise SystemExit("no cell scripts under layout/")
+    for cell in cells:
         gds = Path(args.gds) / f"{cell}.gds"
         if not gds.is_file():
             raise SystemExit(f"{gds} is missing: run make layout first")
