@@ -46,7 +46,7 @@ StrongARM kickback
    The first StrongARM reached 5.6 mV of offset over 30 samples and over 9.9 mV without mismatch at fast_hot. The input pair drew charge from ``inp``, which holds it on 20 pF, while ``vref`` recovers through 100 ohm. Each input now goes through its own 300 kohm resistor into its own 0.8 pF MIM capacitor, so the kick lands on equal capacitances. With 30 kohm the kick still leaked out unequally before the decision. The worst offset is now 1.19 mV over 30 samples.
 
 Slow search benches at slow_cold
-   ``gain`` and ``cmrr`` at slow_cold took 11.0 s and 10.8 s with eight runs sharing the cores, over the 10 s line for a DC bench. Every operating point of the closed-loop amplifier needs gmin stepping there. The search now sums the code from the kept bits instead of running a ninth operating point, and each bench sweeps all its common modes and levels in one nested sweep, so that only its first point starts cold. Alone the ``gain`` deck went from 7.2 s to 6.1 s at slow_cold, but under the load of a whole run the two benches still took 12.2 s and 11.2 s, so the line stays in ``signoff/pending``. A first try wrote each level of the nested sweep from sliced vectors, and ngspice's ``wrdata`` then wrote unset memory after the slice's end; the whole nested sweep now goes into one file, which ``measure.cmrr`` splits where the common mode starts again.
+   ``gain`` and ``cmrr`` at slow_cold took 11.0 s and 10.8 s with eight runs sharing the cores, over the 10 s line for a DC bench. Every operating point of the closed-loop amplifier needs gmin stepping there. The search now sums the code from the kept bits instead of running a ninth operating point, and each bench sweeps all its common modes and levels in one nested sweep, so that only its first point starts cold. Alone the ``gain`` deck went from 7.2 s to 6.1 s at slow_cold, but under the load of a whole run the two benches still took 12.2 s and 11.2 s, so the line stood in ``signoff/pending``. That line was later dropped, because a time moves by half with the load on the shared cores, and benches are now held to counts. A first try wrote each level of the nested sweep from sliced vectors, and ngspice's ``wrdata`` then wrote unset memory after the slice's end; the whole nested sweep now goes into one file, which ``measure.cmrr`` splits where the common mode starts again.
 
 Centroids of odd devices across unequal channels
    The first placement in ``layout/core.tcl`` gave each device with an odd number of tiles a zero-sum triple of sites anywhere near the centre, such as rows 1, 1 and -2. The channels between tile rows are sized by the nets that they carry, so the rows are not evenly spaced, and a triple that sums to zero in grid steps missed in microns: ``divtop`` was off by 0.686 um and ``series6`` by -0.533 um. A triple now takes rows r, -r and 0, and the channel below row y is as wide as the one below row 1 - y, which keeps the rows symmetric about the centre whatever the channel widths.
@@ -80,7 +80,10 @@ Power-up state of the model's output latch
    The model's SR output latch has two stable states and, at a constant supply, the operating point left it at the unstable middle, which put ``cmp`` at half the supply. ``analysis("static")`` in OpenVAF did not select a branch for ngspice's operating point before a transient, so it could not preset the latch. The latch is now pulled low while the supply is under 0.5 V, and the model's benches ramp the supply from zero as ``top`` does.
 
 Second DC state of ``bias_ref``
-   In the first model bench the trim weights of slow_cold sample 4 came out as 1.18 mV for bit 0 and 0.60 mV for bit 2, and the model's residual read 389.7 uV. Of the nine operating points, some settled ``bias_ref`` with ``vbn`` at 614.6 mV and others at 625.0 mV, with 10 % more current and ``ready`` 3 mV above the supply. Source stepping finds the second state every time and gmin stepping finds either. A transient started from that state returns to the first within 1 ms, and a transient from zero reaches the first, so the second is an artefact of the operating point and not a state that the circuit holds. The model bench now takes the raw offset, the bit weights, the settling and the transistor gain from transients from zero with the code stepped by a source, and no longer from operating points. A DC sweep of the code kept neither state, because its continuation failed at most codes and fell back to stepping. The other benches of the amplifier (``offset``, ``gain``, ``cmrr``, ``stability``, ``noise``, ``bandwidth``) still take operating points, and were not run here to see which state each sample settles in.
+   In the first model bench the trim weights of slow_cold sample 4 came out as 1.18 mV for bit 0 and 0.60 mV for bit 2, and the model's residual read 389.7 uV. Of the nine operating points, some settled ``bias_ref`` with ``vbn`` at 614.6 mV and others at 625.0 mV, with 10 % more current and ``ready`` 3 mV above the supply. Source stepping finds the second state every time and gmin stepping finds either. A transient started from that state returns to the first within 1 ms, and a transient from zero reaches the first, so the second is an artefact of the operating point and not a state that the circuit holds. The model bench now takes the raw offset, the bit weights, the settling and the transistor gain from transients from zero with the code stepped by a source, and no longer from operating points. A DC sweep of the code kept neither state, because its continuation failed at most codes and fell back to stepping. The other benches of the amplifier (``offset``, ``gain``, ``cmrr``, ``transfer``, ``stability``, ``noise``, ``bandwidth``) still take operating points. Each of them now ends with a transient from zero and prints ``dc_state_uv``, the distance of its first operating point's ``vbn`` from the end of that transient, which the ``dc_state`` rows hold to 100 uV, a hundredth of the distance to the second state. A first version ran the transient for 300 us and read 28 uV at slow_cold, because ``vbn`` was still settling, and 0.015 uV after 1 ms, so the transient runs 1 ms. The later operating points of each deck's trim search start from the first one and are not compared.
 
 Two runs of one sample that did not repeat
    In the CI run of commit 2487370 the ``model`` bench stopped at fast_hot sample 26, because the mid-code output of its second amplifier run differed from the first by 52 uV (2.49 uV input-referred, against the bench's 0.5 uV bound for the same sample). Both runs were rerun by hand from that run's decks. At the default reltol of 1e-3 the settled output wandered by up to 50 uV from one time step to the next in both, and their time steps had parted before 50 us. With ``.options reltol=1e-4`` in both decks the two runs gave 0.8990180 V to seven digits and held it from 200 us to 300 us, and the trim deck took 6.9 s instead of 2.7 s. The bound was kept, and both decks now run at reltol 1e-4.
+
+Implant lost from the shipped ``ladder_array.gds``
+   Read with KLayout, the GDS of ``ladder_array`` carried 2,595 um² of the res_high_po implant (86/20) over 12,990 um² of high-resistance poly, so most of its units would be built as plain poly, and Magic extracted 182 fragments from it instead of 91 units. Its ``.mag`` was whole, and sign-off passed because the ``layout`` keys named the ``.mag``, from which ``signoff`` writes a GDS of its own. Both arrays were written in one Magic session, and the second cell's GDS lost the implant. Each cell is now written by a Magic session of its own (``layout/CELL.tcl``), and every ``layout`` key names the GDS under ``build/layout``, so sign-off judges the file that a user takes. The same GDS now carries 32,481 um² of implant.
