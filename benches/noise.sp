@@ -11,12 +11,16 @@ set numdgt=10
 
 alter vcal dc = 0
 alter vdiff ac = 1
-noise v(out) vdiff lin 1 1000 1000
+noise v(out) vdiff lin 1 1000 1000 1
 setplot noise1
 let en_nv = 1e9*inoise_spectrum
 print en_nv
 let out_nv = 1e9*onoise_spectrum
 print out_nv
+
+* every device's part, which measure.noise groups by the nets of the netlist simulated
+set filetype=ascii
+write noise_parts.raw
 
 * spectrum for the datasheet, after the figures so that they stand as they were
 noise v(out) vdiff dec 10 1 1e6
