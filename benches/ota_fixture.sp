@@ -1,9 +1,25 @@
 * ota alone: loop gain and phase margin into 20 pF at a feedback factor of 1/21, by Tian's probe
-* bias from bias_ref; feedback of res_high_po units, 20 in series from out to inn and one from inn to ground
-xbias vdd 0 en vbp vbn ready bias_ref
+* feedback of res_high_po units, 20 in series from out to inn and one from inn to ground
 xota vdd 0 en inp inn trim trim vbp vbn ota_out ota
 
-* feedback units of 100 um, about 250 kOhm each
+* bias from kit devices: the vbp unit of bias_ref as a diode, about 0.1 uA at tt through 8 units
+* of 1000 um to ground, and a copy of it into the vbn unit
+xunit_top m1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit_cascode vbp vbp m1 vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xb1 vbp b1 0 sky130_fd_pr__res_high_po_0p35 l=1000
+xb2 b1 b2 0 sky130_fd_pr__res_high_po_0p35 l=1000
+xb3 b2 b3 0 sky130_fd_pr__res_high_po_0p35 l=1000
+xb4 b3 b4 0 sky130_fd_pr__res_high_po_0p35 l=1000
+xb5 b4 b5 0 sky130_fd_pr__res_high_po_0p35 l=1000
+xb6 b5 b6 0 sky130_fd_pr__res_high_po_0p35 l=1000
+xb7 b6 b7 0 sky130_fd_pr__res_high_po_0p35 l=1000
+vsense b7 b8 0
+xb8 b8 0 0 sky130_fd_pr__res_high_po_0p35 l=1000
+xcopy_top c1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcopy_cascode vbn vbp c1 vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xsink vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* feedback units, 100 um each
 xg inn 0 0 sky130_fd_pr__res_high_po_0p35 l=100
 xf1 out f1 0 sky130_fd_pr__res_high_po_0p35 l=100
 xf2 f1 f2 0 sky130_fd_pr__res_high_po_0p35 l=100
@@ -48,7 +64,8 @@ foreach level 0.01429 0.04286 0.07143
   alter vin dc = $level
   op
   let out_v = v(out)
-  print out_v
+  let bias_ua = 1e6*i(vsense)
+  print out_v bias_ua
   alter vprobe ac = 1
   alter iprobe ac = 0
   ac dec 20 1e-3 100e6
