@@ -27,8 +27,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -600 500 0 0 {name=CFN model=cap_mim_m3_1 W=20
 C {devices/lab_pin.sym} -600 470 0 1 {name=l9 lab=gn}
 C {devices/lab_pin.sym} -600 530 0 1 {name=l10 lab=vss}
 T {input pair} -200 210 0 0 0.25 0.25 {}
-T {20/4: gate area sets the offset, and the small tail current keeps the pair in weak inversion} -200 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MINP W=20 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {two parallel 10/4 fingers a side, drawn as a common-centroid quad: gate area sets the offset, and the small tail current keeps the pair in weak inversion} -200 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MINP1 W=10 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 20 270 0 1 {name=l11 lab=xa}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l12 lab=gp}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l14 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MINN W=20 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MINN1 W=10 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -44,6 +44,22 @@ C {devices/lab_pin.sym} 320 270 0 1 {name=l15 lab=xb}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l16 lab=gn}
 C {devices/lab_pin.sym} 320 330 0 1 {name=l17 lab=tail}
 C {devices/lab_pin.sym} 320 300 0 1 {name=l18 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 100 300 0 0 {name=MINP2 W=10 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 120 270 0 1 {name=l135 lab=xa}
+C {devices/lab_pin.sym} 80 300 0 0 {name=l136 lab=gp}
+C {devices/lab_pin.sym} 120 330 0 1 {name=l137 lab=tail}
+C {devices/lab_pin.sym} 120 300 0 1 {name=l138 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MINN2 W=10 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 270 0 1 {name=l139 lab=xb}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l140 lab=gn}
+C {devices/lab_pin.sym} 420 330 0 1 {name=l141 lab=tail}
+C {devices/lab_pin.sym} 420 300 0 1 {name=l142 lab=vss}
 T {tail} -200 440 0 0 0.25 0.25 {}
 T {0.5/20: a long channel keeps the tail current small, for integration gain and a small tail step} -200 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 150 520 0 0 {name=MTAIL W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -221,52 +237,3 @@ C {devices/lab_pin.sym} 1680 350 0 0 {name=l100 lab=cmp}
 C {devices/lab_pin.sym} 1720 380 0 1 {name=l101 lab=vss}
 C {devices/lab_pin.sym} 1720 350 0 1 {name=l102 lab=vss}
 T {outa falls first when inp is above inn, which sets cmp} 1000 500 0 0 0.25 0.25 {}
-T {wire loads} -900 700 0 0 0.25 0.25 {}
-C {devices/capa.sym} -900 800 0 0 {name=Cw_clk m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -900 770 0 0 {name=l103 lab=clk}
-C {devices/lab_pin.sym} -900 830 0 0 {name=l104 lab=vss}
-C {devices/capa.sym} -800 800 0 0 {name=Cw_inp m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -800 770 0 0 {name=l105 lab=inp}
-C {devices/lab_pin.sym} -800 830 0 0 {name=l106 lab=vss}
-C {devices/capa.sym} -700 800 0 0 {name=Cw_inn m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -700 770 0 0 {name=l107 lab=inn}
-C {devices/lab_pin.sym} -700 830 0 0 {name=l108 lab=vss}
-C {devices/capa.sym} -600 800 0 0 {name=Cw_gp m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -600 770 0 0 {name=l109 lab=gp}
-C {devices/lab_pin.sym} -600 830 0 0 {name=l110 lab=vss}
-C {devices/capa.sym} -500 800 0 0 {name=Cw_gn m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -500 770 0 0 {name=l111 lab=gn}
-C {devices/lab_pin.sym} -500 830 0 0 {name=l112 lab=vss}
-C {devices/capa.sym} -400 800 0 0 {name=Cw_tail m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -400 770 0 0 {name=l113 lab=tail}
-C {devices/lab_pin.sym} -400 830 0 0 {name=l114 lab=vss}
-C {devices/capa.sym} -300 800 0 0 {name=Cw_xa m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -300 770 0 0 {name=l115 lab=xa}
-C {devices/lab_pin.sym} -300 830 0 0 {name=l116 lab=vss}
-C {devices/capa.sym} -200 800 0 0 {name=Cw_xb m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -200 770 0 0 {name=l117 lab=xb}
-C {devices/lab_pin.sym} -200 830 0 0 {name=l118 lab=vss}
-C {devices/capa.sym} -100 800 0 0 {name=Cw_outa m=1 value=7f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -100 770 0 0 {name=l119 lab=outa}
-C {devices/lab_pin.sym} -100 830 0 0 {name=l120 lab=vss}
-C {devices/capa.sym} 0 800 0 0 {name=Cw_outb m=1 value=7f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 770 0 0 {name=l121 lab=outb}
-C {devices/lab_pin.sym} 0 830 0 0 {name=l122 lab=vss}
-C {devices/capa.sym} 100 800 0 0 {name=Cw_set m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 100 770 0 0 {name=l123 lab=set}
-C {devices/lab_pin.sym} 100 830 0 0 {name=l124 lab=vss}
-C {devices/capa.sym} 200 800 0 0 {name=Cw_reset m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 200 770 0 0 {name=l125 lab=reset}
-C {devices/lab_pin.sym} 200 830 0 0 {name=l126 lab=vss}
-C {devices/capa.sym} 300 800 0 0 {name=Cw_sa m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 300 770 0 0 {name=l127 lab=sa}
-C {devices/lab_pin.sym} 300 830 0 0 {name=l128 lab=vss}
-C {devices/capa.sym} 400 800 0 0 {name=Cw_sb m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 400 770 0 0 {name=l129 lab=sb}
-C {devices/lab_pin.sym} 400 830 0 0 {name=l130 lab=vss}
-C {devices/capa.sym} 500 800 0 0 {name=Cw_cmp m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 500 770 0 0 {name=l131 lab=cmp}
-C {devices/lab_pin.sym} 500 830 0 0 {name=l132 lab=vss}
-C {devices/capa.sym} 600 800 0 0 {name=Cw_cmpb m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 600 770 0 0 {name=l133 lab=cmpb}
-C {devices/lab_pin.sym} 600 830 0 0 {name=l134 lab=vss}
