@@ -284,75 +284,3 @@ C {devices/lab_pin.sym} 1020 300 0 0 {name=l126 lab=drive0}
 C {devices/lab_pin.sym} 1060 330 0 1 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 1060 300 0 1 {name=l128 lab=vss}
 T {wire loads: 1 fF a terminal, at least 2 fF} 0 440 0 0 0.25 0.25 {}
-C {devices/capa.sym} 0 520 0 0 {name=Cw_trim7 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 490 0 0 {name=l129 lab=trim7}
-C {devices/lab_pin.sym} 0 550 0 0 {name=l130 lab=vss}
-C {devices/capa.sym} 60 520 0 0 {name=Cw_trim6 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 60 490 0 0 {name=l131 lab=trim6}
-C {devices/lab_pin.sym} 60 550 0 0 {name=l132 lab=vss}
-C {devices/capa.sym} 120 520 0 0 {name=Cw_trim5 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 120 490 0 0 {name=l133 lab=trim5}
-C {devices/lab_pin.sym} 120 550 0 0 {name=l134 lab=vss}
-C {devices/capa.sym} 180 520 0 0 {name=Cw_trim4 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 180 490 0 0 {name=l135 lab=trim4}
-C {devices/lab_pin.sym} 180 550 0 0 {name=l136 lab=vss}
-C {devices/capa.sym} 240 520 0 0 {name=Cw_trim3 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 240 490 0 0 {name=l137 lab=trim3}
-C {devices/lab_pin.sym} 240 550 0 0 {name=l138 lab=vss}
-C {devices/capa.sym} 300 520 0 0 {name=Cw_trim2 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 300 490 0 0 {name=l139 lab=trim2}
-C {devices/lab_pin.sym} 300 550 0 0 {name=l140 lab=vss}
-C {devices/capa.sym} 360 520 0 0 {name=Cw_trim1 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 360 490 0 0 {name=l141 lab=trim1}
-C {devices/lab_pin.sym} 360 550 0 0 {name=l142 lab=vss}
-C {devices/capa.sym} 420 520 0 0 {name=Cw_trim0 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 420 490 0 0 {name=l143 lab=trim0}
-C {devices/lab_pin.sym} 420 550 0 0 {name=l144 lab=vss}
-C {devices/capa.sym} 0 640 0 0 {name=Cw_drive7 m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 610 0 0 {name=l145 lab=drive7}
-C {devices/lab_pin.sym} 0 670 0 0 {name=l146 lab=vss}
-C {devices/capa.sym} 60 640 0 0 {name=Cw_drive6 m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 60 610 0 0 {name=l147 lab=drive6}
-C {devices/lab_pin.sym} 60 670 0 0 {name=l148 lab=vss}
-C {devices/capa.sym} 120 640 0 0 {name=Cw_drive5 m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 120 610 0 0 {name=l149 lab=drive5}
-C {devices/lab_pin.sym} 120 670 0 0 {name=l150 lab=vss}
-C {devices/capa.sym} 180 640 0 0 {name=Cw_drive4 m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 180 610 0 0 {name=l151 lab=drive4}
-C {devices/lab_pin.sym} 180 670 0 0 {name=l152 lab=vss}
-C {devices/capa.sym} 240 640 0 0 {name=Cw_drive3 m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 240 610 0 0 {name=l153 lab=drive3}
-C {devices/lab_pin.sym} 240 670 0 0 {name=l154 lab=vss}
-C {devices/capa.sym} 300 640 0 0 {name=Cw_drive2 m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 300 610 0 0 {name=l155 lab=drive2}
-C {devices/lab_pin.sym} 300 670 0 0 {name=l156 lab=vss}
-C {devices/capa.sym} 360 640 0 0 {name=Cw_drive1 m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 360 610 0 0 {name=l157 lab=drive1}
-C {devices/lab_pin.sym} 360 670 0 0 {name=l158 lab=vss}
-C {devices/capa.sym} 420 640 0 0 {name=Cw_drive0 m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 420 610 0 0 {name=l159 lab=drive0}
-C {devices/lab_pin.sym} 420 670 0 0 {name=l160 lab=vss}
-C {devices/capa.sym} 0 760 0 0 {name=Cw_leg7 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 730 0 0 {name=l161 lab=leg7}
-C {devices/lab_pin.sym} 0 790 0 0 {name=l162 lab=vss}
-C {devices/capa.sym} 60 760 0 0 {name=Cw_leg6 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 60 730 0 0 {name=l163 lab=leg6}
-C {devices/lab_pin.sym} 60 790 0 0 {name=l164 lab=vss}
-C {devices/capa.sym} 120 760 0 0 {name=Cw_leg5 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 120 730 0 0 {name=l165 lab=leg5}
-C {devices/lab_pin.sym} 120 790 0 0 {name=l166 lab=vss}
-C {devices/capa.sym} 180 760 0 0 {name=Cw_leg4 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 180 730 0 0 {name=l167 lab=leg4}
-C {devices/lab_pin.sym} 180 790 0 0 {name=l168 lab=vss}
-C {devices/capa.sym} 240 760 0 0 {name=Cw_leg3 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 240 730 0 0 {name=l169 lab=leg3}
-C {devices/lab_pin.sym} 240 790 0 0 {name=l170 lab=vss}
-C {devices/capa.sym} 300 760 0 0 {name=Cw_leg2 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 300 730 0 0 {name=l171 lab=leg2}
-C {devices/lab_pin.sym} 300 790 0 0 {name=l172 lab=vss}
-C {devices/capa.sym} 360 760 0 0 {name=Cw_leg1 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 360 730 0 0 {name=l173 lab=leg1}
-C {devices/lab_pin.sym} 360 790 0 0 {name=l174 lab=vss}
-C {devices/capa.sym} 420 760 0 0 {name=Cw_leg0 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 420 730 0 0 {name=l175 lab=leg0}
-C {devices/lab_pin.sym} 420 790 0 0 {name=l176 lab=vss}
