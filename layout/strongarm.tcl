@@ -367,9 +367,9 @@ run_cell strongarm.tcl {
     set row_n_top 0.0
     foreach {name model w l x row} $place {
         if {$row ne "n"} continue
-        # origin from the ring's bottom centre line, found on a probe placement
-        set probe_params [dict create w $w l $l nf 1 topc 1 botc 0 viagb 100 viagt 0]
-        set found [shapes [kit_cell sky130_fd_pr__$model $probe_params]]
+        # origin from the centre line of the ring's bottom side, read from the generated cell
+        set params [dict create w $w l $l nf 1 topc 1 botc 0 viagb 100 viagt 0]
+        set found [shapes [kit_cell sky130_fd_pr__$model $params]]
         set ring_bottom [lindex [bounds [dict get $found psubdiffcont]] 1]
         set y [expr {$nmos_rail - $ring_bottom - 0.085}]
         dict set devices $name [mos $model $w $l $x $y top]
@@ -388,8 +388,8 @@ run_cell strongarm.tcl {
     set pmos_rail 0.0
     foreach {name model w l x row} $place {
         if {$row ne "p"} continue
-        set probe_params [dict create w $w l $l nf 1 topc 0 botc 1 viagb 0 viagt 100]
-        set found [shapes [kit_cell sky130_fd_pr__$model $probe_params]]
+        set params [dict create w $w l $l nf 1 topc 0 botc 1 viagb 0 viagt 100]
+        set found [shapes [kit_cell sky130_fd_pr__$model $params]]
         set pad_bottom [expr {[lindex [bounds [dict get $found polycont]] 1] - 0.03}]
         set ring_top [expr {[lindex [bounds [dict get $found nsubdiffcont]] 3] - 0.085}]
         set pmos_rail [expr {max($pmos_rail, $row_p_bottom - $pad_bottom + $ring_top)}]
@@ -397,8 +397,8 @@ run_cell strongarm.tcl {
     set nwell {}
     foreach {name model w l x row} $place {
         if {$row ne "p"} continue
-        set probe_params [dict create w $w l $l nf 1 topc 0 botc 1 viagb 0 viagt 100]
-        set found [shapes [kit_cell sky130_fd_pr__$model $probe_params]]
+        set params [dict create w $w l $l nf 1 topc 0 botc 1 viagb 0 viagt 100]
+        set found [shapes [kit_cell sky130_fd_pr__$model $params]]
         set ring_top [expr {[lindex [bounds [dict get $found nsubdiffcont]] 3] - 0.085}]
         set y [expr {$pmos_rail - $ring_top}]
         dict set devices $name [mos $model $w $l $x $y bottom]
