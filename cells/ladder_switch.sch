@@ -283,4 +283,3 @@ C {devices/lab_pin.sym} 1060 270 0 1 {name=l125 lab=leg0}
 C {devices/lab_pin.sym} 1020 300 0 0 {name=l126 lab=drive0}
 C {devices/lab_pin.sym} 1060 330 0 1 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 1060 300 0 1 {name=l128 lab=vss}
-T {wire loads: 1 fF a terminal, at least 2 fF} 0 440 0 0 0.25 0.25 {}
