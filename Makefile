@@ -48,6 +48,7 @@ layout: $(LAYOUTS)
 
 build/layout/gain_network.gds: layout/core.tcl cells/generated/gain_network.sch
 build/layout/ladder_array.gds: layout/core.tcl cells/generated/ladder_array.sch
+build/layout/ladder_switch.gds: scripts/allocate.py
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
