@@ -18,7 +18,6 @@ C {devices/iopin.sym} -600 -200 0 0 {name=p11 lab=trackn}
 T {series switches, identical: 20 fingers of 0.5/0.3 each, under 500 ohm at slow_cold up to 0.33 V} -200 -120 0 0 0.25 0.25 {}
 T {replicas are one finger of the same 0.5/0.3, so 20 times the switch resistance sits in series with R2} -200 200 0 0 0.25 0.25 {}
 T {cross-coupled nor pair: each switch gate rises only after the other has fallen} 1000 -460 0 0 0.25 0.25 {}
-T {wire loads} -600 700 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MSP W=10 L=0.3 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -139,45 +138,3 @@ C {devices/lab_pin.sym} 1520 320 0 1 {name=l57 lab=gc}
 C {devices/lab_pin.sym} 1480 350 0 0 {name=l58 lab=gp}
 C {devices/lab_pin.sym} 1520 380 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1520 350 0 1 {name=l60 lab=vss}
-C {devices/capa.sym} -600 800 0 0 {name=Cw_cal m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -600 770 0 0 {name=l61 lab=cal}
-C {devices/lab_pin.sym} -600 830 0 0 {name=l62 lab=vss}
-C {devices/capa.sym} -500 800 0 0 {name=Cw_calb m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -500 770 0 0 {name=l63 lab=calb}
-C {devices/lab_pin.sym} -500 830 0 0 {name=l64 lab=vss}
-C {devices/capa.sym} -400 800 0 0 {name=Cw_gp m=1 value=6f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -400 770 0 0 {name=l65 lab=gp}
-C {devices/lab_pin.sym} -400 830 0 0 {name=l66 lab=vss}
-C {devices/capa.sym} -300 800 0 0 {name=Cw_gc m=1 value=6f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -300 770 0 0 {name=l67 lab=gc}
-C {devices/lab_pin.sym} -300 830 0 0 {name=l68 lab=vss}
-C {devices/capa.sym} -200 800 0 0 {name=Cw_na m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -200 770 0 0 {name=l69 lab=na}
-C {devices/lab_pin.sym} -200 830 0 0 {name=l70 lab=vss}
-C {devices/capa.sym} -100 800 0 0 {name=Cw_nb m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -100 770 0 0 {name=l71 lab=nb}
-C {devices/lab_pin.sym} -100 830 0 0 {name=l72 lab=vss}
-C {devices/capa.sym} 0 800 0 0 {name=Cw_inp m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 770 0 0 {name=l73 lab=inp}
-C {devices/lab_pin.sym} 0 830 0 0 {name=l74 lab=vss}
-C {devices/capa.sym} 100 800 0 0 {name=Cw_inn m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 100 770 0 0 {name=l75 lab=inn}
-C {devices/lab_pin.sym} 100 830 0 0 {name=l76 lab=vss}
-C {devices/capa.sym} 200 800 0 0 {name=Cw_armp m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 200 770 0 0 {name=l77 lab=armp}
-C {devices/lab_pin.sym} 200 830 0 0 {name=l78 lab=vss}
-C {devices/capa.sym} 300 800 0 0 {name=Cw_armn m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 300 770 0 0 {name=l79 lab=armn}
-C {devices/lab_pin.sym} 300 830 0 0 {name=l80 lab=vss}
-C {devices/capa.sym} 400 800 0 0 {name=Cw_nodep m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 400 770 0 0 {name=l81 lab=nodep}
-C {devices/lab_pin.sym} 400 830 0 0 {name=l82 lab=vss}
-C {devices/capa.sym} 500 800 0 0 {name=Cw_noden m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 500 770 0 0 {name=l83 lab=noden}
-C {devices/lab_pin.sym} 500 830 0 0 {name=l84 lab=vss}
-C {devices/capa.sym} 600 800 0 0 {name=Cw_trackp m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 600 770 0 0 {name=l85 lab=trackp}
-C {devices/lab_pin.sym} 600 830 0 0 {name=l86 lab=vss}
-C {devices/capa.sym} 700 800 0 0 {name=Cw_trackn m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 700 770 0 0 {name=l87 lab=trackn}
-C {devices/lab_pin.sym} 700 830 0 0 {name=l88 lab=vss}
