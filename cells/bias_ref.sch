@@ -56,14 +56,71 @@ C {devices/lab_pin.sym} -580 -470 0 1 {name=l13 lab=vbn}
 C {devices/lab_pin.sym} -620 -500 0 0 {name=l14 lab=vbp}
 C {devices/lab_pin.sym} -580 -530 0 1 {name=l15 lab=y2}
 C {devices/lab_pin.sym} -580 -500 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -900 -300 0 0 {name=MN2 W=2 L=8 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -1200 1200 0 0 {name=MN2A W=2 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -880 -330 0 1 {name=l17 lab=vbp}
-C {devices/lab_pin.sym} -920 -300 0 0 {name=l18 lab=vbn}
-C {devices/lab_pin.sym} -880 -270 0 1 {name=l19 lab=rs}
-C {devices/lab_pin.sym} -880 -300 0 1 {name=l20 lab=vss}
+C {devices/lab_pin.sym} -1180 1170 0 1 {name=l500 lab=vbp}
+C {devices/lab_pin.sym} -1220 1200 0 0 {name=l501 lab=vbn}
+C {devices/lab_pin.sym} -1180 1230 0 1 {name=l502 lab=rs}
+C {devices/lab_pin.sym} -1180 1200 0 1 {name=l503 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 1200 0 0 {name=MN2B W=2 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -980 1170 0 1 {name=l504 lab=vbp}
+C {devices/lab_pin.sym} -1020 1200 0 0 {name=l505 lab=vbn}
+C {devices/lab_pin.sym} -980 1230 0 1 {name=l506 lab=rs}
+C {devices/lab_pin.sym} -980 1200 0 1 {name=l507 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -800 1200 0 0 {name=MN2C W=2 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -780 1170 0 1 {name=l508 lab=vbp}
+C {devices/lab_pin.sym} -820 1200 0 0 {name=l509 lab=vbn}
+C {devices/lab_pin.sym} -780 1230 0 1 {name=l510 lab=rs}
+C {devices/lab_pin.sym} -780 1200 0 1 {name=l511 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -600 1200 0 0 {name=MN2D W=2 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -580 1170 0 1 {name=l512 lab=vbp}
+C {devices/lab_pin.sym} -620 1200 0 0 {name=l513 lab=vbn}
+C {devices/lab_pin.sym} -580 1230 0 1 {name=l514 lab=rs}
+C {devices/lab_pin.sym} -580 1200 0 1 {name=l515 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -400 1200 0 0 {name=MN2E W=2 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -380 1170 0 1 {name=l516 lab=vbp}
+C {devices/lab_pin.sym} -420 1200 0 0 {name=l517 lab=vbn}
+C {devices/lab_pin.sym} -380 1230 0 1 {name=l518 lab=rs}
+C {devices/lab_pin.sym} -380 1200 0 1 {name=l519 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -200 1200 0 0 {name=MN2F W=2 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -180 1170 0 1 {name=l520 lab=vbp}
+C {devices/lab_pin.sym} -220 1200 0 0 {name=l521 lab=vbn}
+C {devices/lab_pin.sym} -180 1230 0 1 {name=l522 lab=rs}
+C {devices/lab_pin.sym} -180 1200 0 1 {name=l523 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MN2G W=2 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l524 lab=vbp}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l525 lab=vbn}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l526 lab=rs}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l527 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 0 {name=MN2H W=2 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 220 1170 0 1 {name=l528 lab=vbp}
+C {devices/lab_pin.sym} 180 1200 0 0 {name=l529 lab=vbn}
+C {devices/lab_pin.sym} 220 1230 0 1 {name=l530 lab=rs}
+C {devices/lab_pin.sym} 220 1200 0 1 {name=l531 lab=vss}
+T {MN2: eight 2/8 units, each its own mismatch draw, drawn around MN1 in a 3 x 3 array} -1240 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -600 -300 0 0 {name=MN1 W=2 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -379,82 +436,6 @@ C {devices/lab_pin.sym} 320 -1030 0 1 {name=l198 lab=a}
 C {devices/lab_pin.sym} 280 -1000 0 0 {name=l199 lab=enb}
 C {devices/lab_pin.sym} 320 -970 0 1 {name=l320 lab=vss}
 C {devices/lab_pin.sym} 320 -1000 0 1 {name=l321 lab=vss}
-T {estimated wire loads, 1 fF a terminal} 1300 -960 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1300 -860 0 0 {name=Cw_en m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1300 -890 0 1 {name=l200 lab=en}
-C {devices/lab_pin.sym} 1300 -830 0 1 {name=l201 lab=vss}
-C {devices/capa.sym} 1400 -860 0 0 {name=Cw_enb m=1 value=8f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1400 -890 0 1 {name=l202 lab=enb}
-C {devices/lab_pin.sym} 1400 -830 0 1 {name=l203 lab=vss}
-C {devices/capa.sym} 1500 -860 0 0 {name=Cw_vbp m=1 value=11f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1500 -890 0 1 {name=l204 lab=vbp}
-C {devices/lab_pin.sym} 1500 -830 0 1 {name=l205 lab=vss}
-C {devices/capa.sym} 1600 -860 0 0 {name=Cw_vbn m=1 value=14f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1600 -890 0 1 {name=l206 lab=vbn}
-C {devices/lab_pin.sym} 1600 -830 0 1 {name=l207 lab=vss}
-C {devices/capa.sym} 1700 -860 0 0 {name=Cw_ready m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1700 -890 0 1 {name=l208 lab=ready}
-C {devices/lab_pin.sym} 1700 -830 0 1 {name=l209 lab=vss}
-C {devices/capa.sym} 1800 -860 0 0 {name=Cw_y1 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1800 -890 0 1 {name=l210 lab=y1}
-C {devices/lab_pin.sym} 1800 -830 0 1 {name=l211 lab=vss}
-C {devices/capa.sym} 1900 -860 0 0 {name=Cw_y2 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1900 -890 0 1 {name=l212 lab=y2}
-C {devices/lab_pin.sym} 1900 -830 0 1 {name=l213 lab=vss}
-C {devices/capa.sym} 2000 -860 0 0 {name=Cw_rs m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2000 -890 0 1 {name=l214 lab=rs}
-C {devices/lab_pin.sym} 2000 -830 0 1 {name=l215 lab=vss}
-C {devices/capa.sym} 1300 -660 0 0 {name=Cw_rm m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1300 -690 0 1 {name=l216 lab=rm}
-C {devices/lab_pin.sym} 1300 -630 0 1 {name=l217 lab=vss}
-C {devices/capa.sym} 1400 -660 0 0 {name=Cw_s1 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1400 -690 0 1 {name=l218 lab=s1}
-C {devices/lab_pin.sym} 1400 -630 0 1 {name=l219 lab=vss}
-C {devices/capa.sym} 1500 -660 0 0 {name=Cw_s m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1500 -690 0 1 {name=l220 lab=s}
-C {devices/lab_pin.sym} 1500 -630 0 1 {name=l221 lab=vss}
-C {devices/capa.sym} 1600 -660 0 0 {name=Cw_c m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1600 -690 0 1 {name=l222 lab=c}
-C {devices/lab_pin.sym} 1600 -630 0 1 {name=l223 lab=vss}
-C {devices/capa.sym} 1700 -660 0 0 {name=Cw_k1 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1700 -690 0 1 {name=l224 lab=k1}
-C {devices/lab_pin.sym} 1700 -630 0 1 {name=l225 lab=vss}
-C {devices/capa.sym} 2000 -660 0 0 {name=Cw_v1 m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2000 -690 0 1 {name=l230 lab=v1}
-C {devices/lab_pin.sym} 2000 -630 0 1 {name=l231 lab=vss}
-C {devices/capa.sym} 1300 -460 0 0 {name=Cw_d m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1300 -490 0 1 {name=l232 lab=d}
-C {devices/lab_pin.sym} 1300 -430 0 1 {name=l233 lab=vss}
-C {devices/capa.sym} 1400 -460 0 0 {name=Cw_h m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1400 -490 0 1 {name=l234 lab=h}
-C {devices/lab_pin.sym} 1400 -430 0 1 {name=l235 lab=vss}
-C {devices/capa.sym} 1500 -460 0 0 {name=Cw_ab m=1 value=4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1500 -490 0 1 {name=l236 lab=ab}
-C {devices/lab_pin.sym} 1500 -430 0 1 {name=l237 lab=vss}
-C {devices/capa.sym} 1600 -460 0 0 {name=Cw_db m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1600 -490 0 1 {name=l238 lab=db}
-C {devices/lab_pin.sym} 1600 -430 0 1 {name=l239 lab=vss}
-C {devices/capa.sym} 1700 -460 0 0 {name=Cw_r1 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1700 -490 0 1 {name=l240 lab=r1}
-C {devices/lab_pin.sym} 1700 -430 0 1 {name=l241 lab=vss}
-C {devices/capa.sym} 1800 -460 0 0 {name=Cw_r2 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1800 -490 0 1 {name=l242 lab=r2}
-C {devices/lab_pin.sym} 1800 -430 0 1 {name=l243 lab=vss}
-C {devices/capa.sym} 1900 -460 0 0 {name=Cw_a m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1900 -490 0 1 {name=l300 lab=a}
-C {devices/lab_pin.sym} 1900 -430 0 1 {name=l301 lab=vss}
-C {devices/capa.sym} 2000 -460 0 0 {name=Cw_q1 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2000 -490 0 1 {name=l302 lab=q1}
-C {devices/lab_pin.sym} 2000 -430 0 1 {name=l303 lab=vss}
-C {devices/capa.sym} 2100 -460 0 0 {name=Cw_q2 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2100 -490 0 1 {name=l304 lab=q2}
-C {devices/lab_pin.sym} 2100 -430 0 1 {name=l305 lab=vss}
-C {devices/capa.sym} 2200 -460 0 0 {name=Cw_q3 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2200 -490 0 1 {name=l306 lab=q3}
-C {devices/lab_pin.sym} 2200 -430 0 1 {name=l307 lab=vss}
-C {devices/capa.sym} 2300 -460 0 0 {name=Cw_r3 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2300 -490 0 1 {name=l308 lab=r3}
-C {devices/lab_pin.sym} 2300 -430 0 1 {name=l309 lab=vss}
 T {ready filter: r starts at zero and is charged by one vbn unit mirrored up, so
 flag must stay high for about 4 us, with the reference carrying current, before
 ready rises; it falls at once. The kick couples c low for under 1 us in a supply
@@ -570,24 +551,3 @@ C {devices/lab_pin.sym} 3520 270 0 1 {name=l451 lab=ready}
 C {devices/lab_pin.sym} 3480 300 0 0 {name=l452 lab=readyb}
 C {devices/lab_pin.sym} 3520 330 0 1 {name=l453 lab=vss}
 C {devices/lab_pin.sym} 3520 300 0 1 {name=l454 lab=vss}
-C {devices/capa.sym} 2400 -660 0 0 {name=Cw_flag m=1 value=7f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2400 -690 0 1 {name=l455 lab=flag}
-C {devices/lab_pin.sym} 2400 -630 0 1 {name=l456 lab=vss}
-C {devices/capa.sym} 2500 -660 0 0 {name=Cw_flagb m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2500 -690 0 1 {name=l457 lab=flagb}
-C {devices/lab_pin.sym} 2500 -630 0 1 {name=l458 lab=vss}
-C {devices/capa.sym} 2600 -660 0 0 {name=Cw_r m=1 value=6f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2600 -690 0 1 {name=l459 lab=r}
-C {devices/lab_pin.sym} 2600 -630 0 1 {name=l460 lab=vss}
-C {devices/capa.sym} 2700 -660 0 0 {name=Cw_p m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2700 -690 0 1 {name=l461 lab=p}
-C {devices/lab_pin.sym} 2700 -630 0 1 {name=l462 lab=vss}
-C {devices/capa.sym} 2800 -660 0 0 {name=Cw_n1 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2800 -690 0 1 {name=l463 lab=n1}
-C {devices/lab_pin.sym} 2800 -630 0 1 {name=l464 lab=vss}
-C {devices/capa.sym} 2900 -660 0 0 {name=Cw_g1 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2900 -690 0 1 {name=l465 lab=g1}
-C {devices/lab_pin.sym} 2900 -630 0 1 {name=l466 lab=vss}
-C {devices/capa.sym} 3000 -660 0 0 {name=Cw_readyb m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3000 -690 0 1 {name=l467 lab=readyb}
-C {devices/lab_pin.sym} 3000 -630 0 1 {name=l468 lab=vss}
