@@ -1,5 +1,5 @@
-# bias_ref: MN1 amid the eight MN2 units, the PMOS mirror interdigitated, then the start-up,
-# enable and ready circuits, the reference resistors and the filter capacitor, row above row
+# bias_ref: MN1 amid the eight MN2 units, the PMOS mirror crossed, then the start-up, enable
+# and ready circuits, the reference resistors and the filter capacitor, row above row
 source [file join [file dirname [info script]] common.tcl]
 
 # each row has a channel above it with one metal3 track per net, reached by metal2 stubs;
@@ -138,9 +138,6 @@ run_cell bias_ref.tcl {
     start_cell bias_ref
 
     # rows from the bottom; a dummy's every terminal is on its rail
-    set dn {fet - nfet_01v8 2 8 1 vss vss vss vss}
-    set dp4 {fet - pfet_01v8 4 4 1 vdd vdd vdd vdd}
-    set dp1 {fet - pfet_01v8 16 1 1 vdd vdd vdd vdd}
     set rows [list \
         passive {
             {res R1 390 20 rm rs vss}
@@ -229,10 +226,10 @@ run_cell bias_ref.tcl {
             {fet MG3 pfet_01v8 0.42 0.5 1 ready readyb vdd vdd}
         }]
 
-    # The mirror stays in whole units, since halves of another width shift the threshold
-    # and moved the reference current by 4 %: the 8/4 pair sits over the 32/1 pair, crossed,
-    # at the same two centres, so each side of the mirror, one 8/4 and one 32/1 of equal gate
-    # area, has the same centroid
+    # The mirror stays in whole units, because halves of half the width shift the threshold
+    # and moved the reference current by 4 %. The 8/4 pair and the 32/1 pair are crossed in
+    # two rows at the same two centres, so each side of the mirror, one 8/4 and one 32/1 of
+    # equal gate area, has the same centroid.
     set mirror_pitch 6.63
     set pinned [dict create MP1A 12.0 MP2A [expr {12.0 + $mirror_pitch}] MP2B 12.0 MP1B [expr {12.0 + $mirror_pitch}]]
     dict set pinned MDP0 [expr {12.0 - $mirror_pitch}]
