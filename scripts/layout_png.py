@@ -18,9 +18,9 @@ LAYERS = [
     ("68/20", 0x3a6ad0),   # metal1
     ("69/20", 0xd09a2a),   # metal2
     ("70/20", 0x3aa060),   # metal3
-    ("89/44", 0xc04040),   # MIM capacitor top plate
-    ("71/20", 0x6a6a3a),   # metal4
+    ("89/44", 0xc04040),   # MIM capacitor top plate, hatched
 ]
+HATCHED = {"89/44"}
 
 
 def draw(gds, png, width):
@@ -35,7 +35,7 @@ def draw(gds, png, width):
         props.source = f"{source}@1"
         props.fill_color = colour
         props.frame_color = colour
-        props.dither_pattern = 0
+        props.dither_pattern = 5 if source in HATCHED else 0
         props.transparent = True
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
