@@ -64,3 +64,60 @@ proc run_cell {script body} {
     }
     exit [expr {$failed ? 1 : 0}]
 }
+
+# the kit's device generators, each size made once in a scratch cell that is never saved
+set generated [dict create]
+
+proc kit_cell {device params} {
+    global generated cell
+    set key "$device $params"
+    if {![dict exists $generated $key]} {
+        set instance unit[dict size $generated]
+        load ${cell}_scratch -silent
+        box values 0 0 0 0
+        magic::gencell sky130::$device $instance {*}[dict merge [sky130::${device}_defaults] $params]
+        set name [instance list celldef $instance]
+        load $name
+        save $name
+        load $cell
+        dict set generated $key $name
+    }
+    return [dict get $generated $key]
+}
+
+# rectangles of a saved cell by layer, in um
+proc shapes {name} {
+    set handle [open $name.mag]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set scale 0.01
+    set layer ""
+    set found [dict create]
+    foreach line $lines {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} { set scale [expr {0.01 * $a / $b}] }
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            dict lappend found $layer [lmap v [list $x1 $y1 $x2 $y2] { expr {$v * $scale} }]
+        }
+    }
+    return $found
+}
+
+proc bounds {boxes} {
+    set x1 [tcl::mathfunc::min {*}[lmap b $boxes { lindex $b 0 }]]
+    set y1 [tcl::mathfunc::min {*}[lmap b $boxes { lindex $b 1 }]]
+    set x2 [tcl::mathfunc::max {*}[lmap b $boxes { lindex $b 2 }]]
+    set y2 [tcl::mathfunc::max {*}[lmap b $boxes { lindex $b 3 }]]
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc label_port {name layer x y index} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    port make $index
+}

@@ -2,58 +2,12 @@
 source [file join [file dirname [info script]] common.tcl]
 
 set cell ladder_switch
-set generated [dict create]
-
-# kit cells
-
-proc kit_cell {device params} {
-    global generated cell
-    set key "$device $params"
-    if {![dict exists $generated $key]} {
-        set instance unit[dict size $generated]
-        load ${cell}_scratch -silent
-        box values 0 0 0 0
-        magic::gencell sky130::$device $instance {*}[dict merge [sky130::${device}_defaults] $params]
-        set name [instance list celldef $instance]
-        load $name
-        save $name
-        load $cell
-        dict set generated $key $name
-    }
-    return [dict get $generated $key]
-}
-
-# rectangles of a saved cell by layer, in um
-proc shapes {name} {
-    set handle [open $name.mag]
-    set lines [split [read $handle] "\n"]
-    close $handle
-    set scale 0.01
-    set layer ""
-    set found [dict create]
-    foreach line $lines {
-        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} { set scale [expr {0.01 * $a / $b}] }
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-            dict lappend found $layer [lmap v [list $x1 $y1 $x2 $y2] { expr {$v * $scale} }]
-        }
-    }
-    return $found
-}
 
 # height of a transistor's guard ring, outer edges of its contacts
 proc ring_height {model w l nf pads} {
     set found [shapes [kit_cell sky130_fd_pr__$model [mos_params $w $l $nf $pads]]]
     lassign [bounds [dict get $found [expr {[string index $model 0] eq "n" ? "psubdiffcont" : "nsubdiffcont"}]]] x1 y1 x2 y2
     return [expr {$y2 - $y1}]
-}
-
-proc bounds {boxes} {
-    set x1 [tcl::mathfunc::min {*}[lmap b $boxes { lindex $b 0 }]]
-    set y1 [tcl::mathfunc::min {*}[lmap b $boxes { lindex $b 1 }]]
-    set x2 [tcl::mathfunc::max {*}[lmap b $boxes { lindex $b 2 }]]
-    set y2 [tcl::mathfunc::max {*}[lmap b $boxes { lindex $b 3 }]]
-    return [list $x1 $y1 $x2 $y2]
 }
 
 proc mos_params {w l nf pads} {
@@ -96,11 +50,6 @@ proc wire {layer x1 y1 x2 y2 {width 0.4}} {
     set half [expr {$width / 2.0}]
     paint_box $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
         [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # vias stacked at one point, from bottom up to top
@@ -146,12 +95,6 @@ proc supply_source {device index} {
     } else {
         paint_box m1 [expr {$x - 0.115}] $y2 [expr {$x + 0.115}] $rail
     }
-}
-
-proc label_port {name layer x y index} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    port make $index
 }
 
 proc ohms {layer length width} {

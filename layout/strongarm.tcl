@@ -2,7 +2,6 @@
 source [file join [file dirname [info script]] common.tcl]
 
 set cell strongarm
-set generated [dict create]
 set lengths [dict create]
 set twins {outa outb xa xb set reset sa sb cmp cmpb gp gn inp inn}
 foreach {a b} $twins { lappend twins $b $a }
@@ -10,51 +9,6 @@ foreach {a b} $twins { lappend twins $b $a }
 proc twin {net} {
     global twins
     return [expr {[dict exists $twins $net] ? [dict get $twins $net] : $net}]
-}
-
-# kit cells
-
-proc kit_cell {device params} {
-    global generated cell
-    set key "$device $params"
-    if {![dict exists $generated $key]} {
-        set instance unit[dict size $generated]
-        load ${cell}_scratch -silent
-        box values 0 0 0 0
-        magic::gencell sky130::$device $instance {*}[dict merge [sky130::${device}_defaults] $params]
-        set name [instance list celldef $instance]
-        load $name
-        save $name
-        load $cell
-        dict set generated $key $name
-    }
-    return [dict get $generated $key]
-}
-
-# rectangles of a saved cell by layer, in um
-proc shapes {name} {
-    set handle [open $name.mag]
-    set lines [split [read $handle] "\n"]
-    close $handle
-    set scale 0.01
-    set layer ""
-    set found [dict create]
-    foreach line $lines {
-        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} { set scale [expr {0.01 * $a / $b}] }
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-            dict lappend found $layer [lmap v [list $x1 $y1 $x2 $y2] { expr {$v * $scale} }]
-        }
-    }
-    return $found
-}
-
-proc bounds {boxes} {
-    set x1 [tcl::mathfunc::min {*}[lmap b $boxes { lindex $b 0 }]]
-    set y1 [tcl::mathfunc::min {*}[lmap b $boxes { lindex $b 1 }]]
-    set x2 [tcl::mathfunc::max {*}[lmap b $boxes { lindex $b 2 }]]
-    set y2 [tcl::mathfunc::max {*}[lmap b $boxes { lindex $b 3 }]]
-    return [list $x1 $y1 $x2 $y2]
 }
 
 # A transistor with its origin at x y. Gate contacts face the routing channel on the
@@ -101,11 +55,6 @@ proc wire {net layer x1 y1 x2 y2 {width 0.4}} {
 proc mirror_wire {net layer x1 y1 x2 y2 {width 0.4}} {
     wire $net $layer $x1 $y1 $x2 $y2 $width
     wire [twin $net] $layer [expr {-$x1}] $y1 [expr {-$x2}] $y2 $width
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # vias stacked at one point, from bottom up to top
@@ -181,12 +130,6 @@ proc track {net slot_name points} {
         lappend xs $x
     }
     mirror_wire $net m2 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
-}
-
-proc label_port {name layer x y index} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    port make $index
 }
 
 run_cell strongarm.tcl {
