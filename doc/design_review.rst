@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and again for the cases below marked R. Each finding that held is listed with the run or test that covers it. Runs named "crossing" are block runs at the corners that the specification's ranges allow beyond the three sign-off corners. They are not part of CI. ``make crossings`` runs them and writes their table into ``doc/crossings.rst``, and a case that failed there is kept as a row of ``signoff/crossings.toml``.
+The plan was reviewed before any circuit was drawn, again for the cases below marked R, and a third time, with the landed netlists, layouts and a shipped GDS, for the cases marked G and Q. Each finding that held is listed with the run or test that covers it. Runs named "crossing" are block runs at the corners that the specification's ranges allow beyond the three sign-off corners. They are not part of CI. ``make crossings`` runs them and writes their table into ``doc/crossings.rst``, and a case that failed there is kept as a row of ``signoff/crossings.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,53 @@ The plan was reviewed before any circuit was drawn, and again for the cases belo
      - minor
      - Extraction adds only capacitance. The README's table names the netlists that each row's bench used.
      - the "From" column of the README's table
+   * - G1
+     - The shipped ``ladder_array.gds`` carried 2,595 um² of the res_high_po implant over 12,990 um² of high-resistance poly, and Magic extracted 182 fragments from it instead of 91 units, while sign-off passed on a GDS that it wrote from the ``.mag``.
+     - serious
+     - Each drawn cell is written by a Magic session of its own (``layout/CELL.tcl``), and every ``layout`` key names the GDS under ``build/layout``, which is the file that a user takes.
+     - DRC and LVS of each configuration of kind analog on that GDS; ``ladder_array.gds`` now carries 32,481 um² of implant
+   * - G2
+     - A row held benches to seconds, which move by half with the load on the shared cores.
+     - minor
+     - The row is gone. The whole ``.ci/run`` must finish within 30 minutes on 8 cores, and each bench is bounded by counts of points, steps and samples.
+     - the CI log; the README's bench times, as information
+   * - G3
+     - The second DC state of ``bias_ref`` was checked by hand on the first operating point of each deck only.
+     - minor
+     - Each operating-point deck ends with a 1 ms transient from zero and prints the distance of its first operating point's ``vbn`` from it.
+     - ``dc_state_offset``, ``dc_state_gain``, ``dc_state_cmrr``, ``dc_state_transfer``, ``dc_state_stability``, ``dc_state_noise``, ``dc_state_bandwidth`` at every corner and the first three over 30 samples, each at most 100 uV (rows of the project's own)
+   * - G4
+     - The top dummy row of both arrays abutted the last active row, while the bottom one sat a channel away.
+     - minor
+     - The top dummy row keeps the gap of the bottom one's channel, and the guard rings are joined across it.
+     - ``layout/core.tcl`` prints the gap at top and bottom (11.60 um in ``gain_network``, 30.00 um in ``ladder_array``)
+   * - G5
+     - With the code held after a search at 25 C the offset of 30 samples moves by up to 3.4 uV/K and reaches 343 uV at -40 C.
+     - serious for the product
+     - The ``drift`` bench and recalibration on request or by period.
+     - not built yet
+   * - Q1
+     - With ``en`` tied high through the supply ramp, a held recalibration request that powers up at 1 starts a second search.
+     - serious
+     - The recalibration state is reset while ``en`` or ``ready`` is low, and its synchroniser is preset.
+     - not built yet
+   * - Q2
+     - A line of one clock period for overload recovery fails at slow_cold.
+     - serious
+     - Two clock periods (250 us).
+     - not built yet
+   * - Q3
+     - The trim pair (W = 0.75 um, L = 20 um) cannot be drawn as two parallel fingers under the kit's smallest width, and series halves drawn in the layout alone do not match the schematic.
+     - serious
+     - Each side of the trim pair is two series units of L = 10 um in the schematic, placed ABBA in the layout.
+     - LVS of ``ota``; the trim range of ``offset`` (+16.88 mV and -16.53 mV at tt) and the bit weights of the ``model`` bench
+   * - Q4
+     - The recalibration figures of ``top`` pass with a restart that keeps the old code.
+     - serious
+     - ``top`` reads the code after the restart, the latch pulses of the second search and the shift of the final code.
+     - not built yet
+   * - Q5
+     - A capacitance-only extraction cannot see the straps of the switches, where 0.66 um of li1 in one path adds 50 ohm.
+     - minor
+     - ``layout/input_switch.tcl`` prints each switch path's strap resistance and fails when S_P's and S_N's differ by more than 10 ohm, and ``layout/ladder_switch.tcl`` fails when a leg's strap exceeds 0.02 % of 2R (160 ohm).
+     - the scripts' prints (``make layout``): S_P and S_N 5.13 ohm each, the worst leg 2.52 ohm

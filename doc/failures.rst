@@ -87,3 +87,21 @@ Two runs of one sample that did not repeat
 
 Implant lost from the shipped ``ladder_array.gds``
    Read with KLayout, the GDS of ``ladder_array`` carried 2,595 um² of the res_high_po implant (86/20) over 12,990 um² of high-resistance poly, so most of its units would be built as plain poly, and Magic extracted 182 fragments from it instead of 91 units. Its ``.mag`` was whole, and sign-off passed because the ``layout`` keys named the ``.mag``, from which ``signoff`` writes a GDS of its own. Both arrays were written in one Magic session, and the second cell's GDS lost the implant. Each cell is now written by a Magic session of its own (``layout/CELL.tcl``), and every ``layout`` key names the GDS under ``build/layout``, so sign-off judges the file that a user takes. The same GDS now carries 32,481 um² of implant.
+
+Noise of the NMOS sinks
+   The ``noise`` bench's parts at 1 kHz showed that the flicker noise of the OTA's NMOS sinks (8.5/8) gave 418 of the 443 nV/rtHz at tt, and the input pair only 91. The sinks are now 17/16, each side two 8.5/16 units, so their current ratio to the ``vbn`` unit is unchanged, and the row reads 305 nV/rtHz at tt on the extracted OTA.
+
+Miller capacitor over the generator's size
+   Cc was one 38 um by 38 um MIM in the schematic, over the 30 um that the kit's Magic generator draws, which it clamps without an error, so the drawn OTA would have had 62 % of its compensation. Cc is now two 27 um units in parallel in the schematic and the layout.
+
+OTA's MIM units left apart
+   The first drawn OTA failed LVS because the strap between the two MIM bottom plates was placed from the cell's bounding box instead of the plate's metal3 edge. The strap now starts on the plate.
+
+Split mirror halves in ``bias_ref``
+   The PMOS mirror of ``bias_ref`` was first drawn with MP1A and MP2A (8/4) and MP1B and MP2B (32/1) split into half-width units placed ABBA. The narrow-width threshold shift of the half units cut the reference current by 4 % (0.282 uA against 0.293 uA at tt). The mirror now keeps whole units, crossed over two rows at the same two centres, and the current matches the schematic's (0.29327 uA against 0.29321 uA).
+
+Folded resistor length in extraction
+   The kit's snake resistor extracts at lengths that do not follow its fold length: folds of 19.5 um extracted as 378.31 um against the 390 um of ``bias_ref``'s R1, and 20.085 um gave 401.76 um. Folds of 19.58 um extract as 389.91 um (-0.02 %), and the script uses them.
+
+Rails across the ladder switches
+   The first drawn ``ladder_switch`` shorted its ports to the substrate, because each output NMOS overlapped the well and ring of the PMOS above it, and its next version shorted ``vref`` to the legs and ``vdd`` to the drive nodes, because the rails were centred on the ring metal and crossed the stripe ends. Devices are now placed from the generated cells' ring heights with 1.5 um gaps, and the rails grow outward from the devices.
