@@ -17,6 +17,8 @@ snapina is a self-calibrating current-sense amplifier for the low-side shunt of 
  vdd, en --> bias_ref --> vbp, vbn (ota, trim pair), ready (sar_logic)
 ```
 
+Every analog leaf is drawn: `bias_ref`, `ota`, `input_switch`, `strongarm` and `ladder_switch` with the kit's transistors, and `gain_network` and `ladder_array` as arrays of res_high_po units. Each is written by its own Magic script under `layout/` and signed off alone (DRC, LVS and a row of its own), and every bench of the amplifier simulates the extractions of all seven. `trim_dac` and `snapina` are SPICE levels above the leaves, and `sar_logic` is synthesised to the kit's standard cells. The leaves are not yet assembled into one macro.
+
 ## Results
 
 <!-- results -->
@@ -123,13 +125,22 @@ The datasheet's table of electrical characteristics is written between its marke
 python3 scripts/datasheet_table.py build/signoff/snapina build/signoff/gain_network build/signoff/ladder_array --run "the CI run of commit X"
 ```
 
-The drawn core, `gain_network` and `ladder_array`, is written by `layout/core.tcl` in Magic as `.mag` and GDS under `build/layout/` (part of `make`). The script prints each device's centroid offset and each net's track resistance, and fails when a bound is broken. Each cell has its own configuration of kind analog, with DRC, LVS and its bench on the extracted netlist:
+Each drawn cell is written by `layout/CELL.tcl` in a Magic session of its own as `.mag` and GDS under `build/layout/` (part of `make`), and the GDS is what sign-off judges. The arrays share the placement and routing procs of `layout/core.tcl`, and every script uses the drawing helpers of `layout/common.tcl`. Each script prints what it matches (centroids of the split devices, strap lengths and resistances) and fails when a bound is broken. Each cell has its own configuration of kind analog, with DRC, LVS and its bench on the extracted netlist:
 
 ```
 make layout
-signoff run signoff/gain_network.toml
-signoff run signoff/ladder_array.toml
+for cell in gain_network ladder_array ota strongarm input_switch ladder_switch bias_ref; do signoff run signoff/$cell.toml; done
 ```
+
+| Cell | Matching drawn | Own row |
+|---|---|---|
+| `gain_network` | interleaved two-arm spiral, arms mirrored, dummy ring | ratio R2/R1 of each arm over 30 samples (locked) |
+| `ladder_array` | interleaved spiral, single tiles by impact, dummy ring | DNL with the legs driven from the bench over 30 samples (locked) |
+| `ota` | input pair as a common-centroid quad, trim pair, sinks and mirror ABBA, dummies at the row ends | phase margin into 20 pF in a feedback fixture of kit resistors at 1/21 |
+| `strongarm` | mirror image about the vertical axis, input pair as a common-centroid quad | trip point over 30 samples |
+| `input_switch` | S_P, S_C, S_N and the replicas in one row, one orientation | on-resistance of S_P less that of S_N |
+| `ladder_switch` | eight equal slices in bit order on one `vref` rail | largest leg on-resistance |
+| `bias_ref` | MN1 amid the eight MN2 units, PMOS mirror crossed in whole units | bias start from `en` |
 
 The logic, `rtl/sar_logic.sv`, is synthesised by `scripts/synth_logic.tcl` into the netlist that `top` simulates, and is taken separately from RTL to GDS by the stock OpenROAD flow on sky130hd (`make flow`, part of `make`, about a minute on two cores). `flow/config.mk` sets the flow's slow and fast corners and hooks, and `flow/sar_logic.sdc` holds the constraints, with a 5 % derate. The flow writes under `build/flow/` only, afresh whenever its inputs change. The `flow` bench times the routed database at each corner in its own OpenROAD session and counts the router's violations and Magic's DRC errors of the final GDS. The `logic` bench runs `benches/reset.py`, which simulates the RTL, the synthesised netlist and the flow's final netlist in Icarus from an unknown state.
 
@@ -139,4 +150,4 @@ signoff sim signoff/snapina.toml flow --corner tt
 signoff sim signoff/snapina.toml logic --corner tt
 ```
 
-`make layout-png` draws `doc/gain_network_layout.png` and `doc/ladder_array_layout.png` from the GDS with the KLayout module of `$PYTHON_EXE` (not part of CI).
+`make layout-png` draws `doc/CELL_layout.png` of every drawn cell from its GDS with the KLayout module of `$PYTHON_EXE` (not part of CI).
