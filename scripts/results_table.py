@@ -11,6 +11,9 @@ from pathlib import Path
 START = "<!-- results -->"
 END = "<!-- /results -->"
 
+# the kit's standard cells, which have no layout of the project's own
+KIT_LOGIC = "sky130_fd_sc_"
+
 # command benches, whose runs leave no deck to read
 COMMAND_SOURCES = {
     "model": "model, fed by transistor benches",
@@ -56,21 +59,26 @@ def row_abouts(paths):
     return abouts, benches
 
 
-def extracted_in_bench(folder, bench):
-    """Drawn cells whose extracted netlist the bench's decks instantiate.
+def cells_in_bench(folder, bench):
+    """Cells that the bench's decks instantiate, as extracted and as schematic netlists.
 
     signoff labels every row of a configuration of kind models 'schematic', even where
     a cell with a layout was simulated from its extraction, so the decks are read instead.
     """
-    extracted = {path.name[:-len(".spice")] for path in (folder / "netlists").glob("*.spice")
-                 if not path.name.endswith(".schematic.spice")}
+    names = [path.name[:-len(".spice")] for path in (folder / "netlists").glob("*.spice")]
+    extracted = {name for name in names if not name.endswith(".schematic")}
+    schematic = {name[:-len(".schematic")] for name in names if name.endswith(".schematic")} - extracted
     used = set()
     for deck in (folder / "spec" / bench).glob("*/run.sp"):
         for line in deck.read_text().splitlines():
             words = [word for word in line.split() if "=" not in word]
-            if words and words[0][0] in "xX" and words[-1] in extracted:
+            if words and words[0][0] in "xX":
                 used.add(words[-1])
-    return sorted(used)
+    return sorted(used & extracted), sorted(used & schematic)
+
+
+def listing(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
 def bench_source(folder, bench, netlists):
@@ -82,8 +90,12 @@ def bench_source(folder, bench, netlists):
     if list((folder / "spec" / bench).glob("*/run.sp")):
         if netlists == {"layout"}:
             return "extracted"
-        drawn = extracted_in_bench(folder, bench)
-        return "schematic" + (", extracted " + " and ".join(drawn) if drawn else "")
+        drawn, schematic = cells_in_bench(folder, bench)
+        own = [name for name in schematic if not name.startswith(KIT_LOGIC)]
+        parts = (["schematic " + listing(own)] if own else []) + (["extracted " + listing(drawn)] if drawn else [])
+        if len(own) < len(schematic):
+            parts.append("the kit's logic cells")
+        return ", ".join(parts) if parts else "schematic"
     raise SystemExit(f"{folder}: bench {bench} left no run")
 
 

@@ -83,7 +83,7 @@ def test_known_table(tmp_path, monkeypatch):
     assert gain["where"] == "tt, slow_cold; 2 samples at tt"
     assert gain["spread"] == (19.95, [19.999, 20.001], 20.05)
     assert gain["limit"] == "19.8 to 20.2"
-    assert gain["source"] == "schematic, extracted network"
+    assert gain["source"] == "extracted network"
     assert model["spread"] is None
     assert model["source"] == "not measured"
 
@@ -91,6 +91,16 @@ def test_known_table(tmp_path, monkeypatch):
 def test_schematic_alone(tmp_path, monkeypatch):
     run = project(tmp_path, monkeypatch, GAIN, extracted=False)
     assert datasheet_table.figure_rows(run, "fake")[0]["source"] == "schematic"
+
+
+def test_mixed_netlists(tmp_path, monkeypatch):
+    run = project(tmp_path, monkeypatch, GAIN)
+    for name in ["switch.schematic", "array", "sky130_fd_sc_hd__inv_1.schematic"]:
+        (run / "netlists" / f"{name}.spice").write_text("")
+    deck = run / "spec" / "gain" / "tt" / "run.sp"
+    deck.write_text("* gain\nxdut a b network\nxs a c switch\nxa c d array\nxi d e sky130_fd_sc_hd__inv_1\n.end\n")
+    source = datasheet_table.figure_rows(run, "fake")[0]["source"]
+    assert source == "schematic switch, extracted array and network, the kit's logic cells"
 
 
 @pytest.mark.parametrize("order", [GAIN, list(reversed(GAIN))])
