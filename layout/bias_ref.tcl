@@ -17,7 +17,8 @@ set spine_pitch 1.2
 set centroid_bound_um 0.001
 
 # Detector and bias nets never take neighbouring tracks or spines where they overlap, so that
-# a trip of one detector does not kick another. Wires closer than run_space count as a run.
+# a trip of one detector does not kick another. Two wires closer than run_space run in parallel,
+# and two of these nets may run so for at most run_bound_um in all, their stubs included.
 set apart {a ab c d db v1 flag r vbp vbn}
 set run_space 1.0
 set run_bound_um 20.0
