@@ -18,6 +18,7 @@ LAYERS = [
     ("68/20", 0x3a6ad0),   # metal1
     ("69/20", 0xd09a2a),   # metal2
     ("70/20", 0x3aa060),   # metal3
+    ("71/20", 0xb0b070),   # metal4
     ("89/44", 0xc04040),   # MIM capacitor top plate, hatched
 ]
 HATCHED = {"89/44"}
