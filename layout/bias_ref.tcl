@@ -28,14 +28,6 @@ set run_bound_um 20.0
 # shorter again (19.5 um folds gave 378.31 um), and LVS holds the value within 1 %.
 set snake_allowance 1.69
 
-proc via1_at {x y along} {
-    lassign [expr {$along eq "x" ? {0.16 0.13} : {0.13 0.16}}] half_x half_y
-    paint_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    foreach layer {m1 m2} {
-        paint_box $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
-    }
-}
-
 # a generated device placed with the lower left of its fixed box at x, y
 proc generate {name device params x y} {
     load ${name}_scratch -silent

@@ -121,3 +121,40 @@ proc label_port {name layer x y index} {
     label $name c $layer
     port make $index
 }
+
+# vias stacked at one point, from bottom up to top
+proc stack {x y bottom top} {
+    set layers {li m1 m2 m3 m4}
+    set cuts {mcon via1 via2 via3}
+    set sizes {0.17 0.26 0.28 0.32}
+    set pads [list 0.35 0.36 0.38 [expr {$top eq "m4" ? 0.5 : 0.4}] 0.5]
+    set from [lsearch $layers $bottom]
+    set to [lsearch $layers $top]
+    for {set i $from} {$i <= $to} {incr i} {
+        if {[lindex $layers $i] ne "li"} { square [lindex $layers $i] $x $y [lindex $pads $i] }
+        if {$i < $to} { square [lindex $cuts $i] $x $y [lindex $sizes $i] }
+    }
+}
+
+# via1 with its long enclosure along x or y, so that neighbours at the finger pitch keep their spacing
+proc via1_at {x y along} {
+    lassign [expr {$along eq "x" ? {0.16 0.13} : {0.13 0.16}}] half_x half_y
+    paint_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    foreach layer {m1 m2} {
+        paint_box $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+    }
+}
+
+# pin on the gate contacts of a device from mos, just outside their row and moved to x
+proc gate_pin {device x} {
+    lassign [dict get $device pad] x1 y1 x2 y2
+    if {[dict get $device pads] eq "top"} {
+        set y [expr {$y2 + 0.13}]
+        paint_box m1 [expr {min($x1, $x - 0.18)}] $y1 [expr {max($x2, $x + 0.18)}] [expr {$y + 0.18}]
+    } else {
+        set y [expr {$y1 - 0.13}]
+        paint_box m1 [expr {min($x1, $x - 0.18)}] [expr {$y - 0.18}] [expr {max($x2, $x + 0.18)}] $y2
+    }
+    stack $x $y m1 m3
+    return [list $x $y]
+}

@@ -9,15 +9,6 @@ set stub_space 0.14
 set ring_gap 1.2
 set switch_match_ohm 10.0
 
-# via1 with its long enclosure along x or y, so that neighbours at the finger pitch keep their spacing
-proc via1_at {x y along} {
-    lassign [expr {$along eq "x" ? {0.16 0.13} : {0.13 0.16}}] half_x half_y
-    paint_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    foreach layer {m1 m2} {
-        paint_box $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
-    }
-}
-
 # a device's ring centre lines are its bounding box; terminals as {net x y}
 proc fet {name kind w l nf x drain gate source body} {
     global devices

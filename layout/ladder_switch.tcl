@@ -52,37 +52,11 @@ proc wire {layer x1 y1 x2 y2 {width 0.4}} {
         [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
 }
 
-# vias stacked at one point, from bottom up to top
-proc stack {x y bottom top} {
-    set layers {m1 m2 m3}
-    set cuts {via1 via2}
-    set sizes {0.26 0.28}
-    set pads {0.36 0.38 0.4}
-    for {set i [lsearch $layers $bottom]} {$i <= [lsearch $layers $top]} {incr i} {
-        square [lindex $layers $i] $x $y [lindex $pads $i]
-        if {[lindex $layers $i] ne $top} { square [lindex $cuts $i] $x $y [lindex $sizes $i] }
-    }
-}
-
 # pin at the end of a source or drain stripe next to the gate contacts
 proc stripe_pin {device index top} {
     lassign [lindex [dict get $device stripes] $index] x y1 y2
     set y [expr {[dict get $device pads] eq "top" ? $y2 - 0.13 : $y1 + 0.13}]
     stack $x $y m1 $top
-    return [list $x $y]
-}
-
-# pin on the gate contacts, just outside their row and moved to x; the metal1 joins every finger
-proc gate_pin {device x} {
-    lassign [dict get $device pad] x1 y1 x2 y2
-    if {[dict get $device pads] eq "top"} {
-        set y [expr {$y2 + 0.13}]
-        paint_box m1 [expr {min($x1, $x - 0.18)}] $y1 [expr {max($x2, $x + 0.18)}] [expr {$y + 0.18}]
-    } else {
-        set y [expr {$y1 - 0.13}]
-        paint_box m1 [expr {min($x1, $x - 0.18)}] [expr {$y - 0.18}] [expr {max($x2, $x + 0.18)}] $y2
-    }
-    stack $x $y m1 m3
     return [list $x $y]
 }
 

@@ -57,20 +57,6 @@ proc mirror_wire {net layer x1 y1 x2 y2 {width 0.4}} {
     wire [twin $net] $layer [expr {-$x1}] $y1 [expr {-$x2}] $y2 $width
 }
 
-# vias stacked at one point, from bottom up to top
-proc stack {x y bottom top} {
-    set layers {li m1 m2 m3 m4}
-    set cuts {mcon via1 via2 via3}
-    set sizes {0.17 0.26 0.28 0.32}
-    set pads [list 0.35 0.36 0.38 [expr {$top eq "m4" ? 0.5 : 0.4}] 0.5]
-    set from [lsearch $layers $bottom]
-    set to [lsearch $layers $top]
-    for {set i $from} {$i <= $to} {incr i} {
-        if {[lindex $layers $i] ne "li"} { square [lindex $layers $i] $x $y [lindex $pads $i] }
-        if {$i < $to} { square [lindex $cuts $i] $x $y [lindex $sizes $i] }
-    }
-}
-
 proc mirror_stack {x y bottom top} {
     stack $x $y $bottom $top
     stack [expr {-$x}] $y $bottom $top
@@ -87,20 +73,6 @@ proc stripe_pin {device index side} {
 proc stripe_middle {device index} {
     lassign [lindex [dict get $device stripes] $index] x y1 y2
     return [list $x [expr {($y1 + $y2) / 2.0}]]
-}
-
-# pin on the gate, just outside its contact row and moved to x
-proc gate_pin {device x} {
-    lassign [dict get $device pad] x1 y1 x2 y2
-    if {[dict get $device pads] eq "top"} {
-        set y [expr {$y2 + 0.13}]
-        paint_box m1 [expr {min($x1, $x - 0.18)}] $y1 [expr {max($x2, $x + 0.18)}] [expr {$y + 0.18}]
-    } else {
-        set y [expr {$y1 - 0.13}]
-        paint_box m1 [expr {min($x1, $x - 0.18)}] [expr {$y - 0.18}] [expr {max($x2, $x + 0.18)}] $y2
-    }
-    stack $x $y m1 m3
-    return [list $x $y]
 }
 
 # a source on the supply: its stripe is extended on metal1 to the ring's metal1 side
