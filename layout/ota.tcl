@@ -1,46 +1,65 @@
-# ota: rows of kit devices with their own guard rings, m2 tracks in the channels between rows,
-# m3 stubs from the terminals and m3 spines at the right; Cc beside the output stage
 source [file join [file dirname [info script]] common.tcl]
-
-set gap 1.5
-set track_pitch 0.8
-set track_width 0.3
-set stub_width 0.3
-set channel_margin 1.2
-set spine_pitch 1.5
-set spine_width 0.6
-set cap_side 27.0
 
 set ports {vdd vss en inp inn trimp trimn vbp vbn out}
 
-# rows from the bottom: name, device, w, l, fingers, then drain gate source body;
-# a name starting with D is a dummy, every terminal on its rail
 set n sky130_fd_pr__nfet_01v8
 set p sky130_fd_pr__pfet_01v8
 set q sky130_fd_pr__pfet_01v8_lvt
-set r sky130_fd_pr__res_high_po_0p35
-set rows [list \
-    [list "D1 $n 8.5 16 1 vss vss vss vss" "MS1A $n 8.5 16 1 fa vbn vss vss" "MS2A $n 8.5 16 1 fb vbn vss vss" \
-          "MS2B $n 8.5 16 1 fb vbn vss vss" "MS1B $n 8.5 16 1 fa vbn vss vss" "D2 $n 8.5 16 1 vss vss vss vss"] \
-    [list "MC1 $n 16 2 1 oa vcn fa vss" "MC2 $n 16 2 1 ob vcn fb vss" "MCD $n 0.5 8 1 vcn vcn vss vss" \
-          "MEN $n 0.42 1 1 enb en vss vss" "MDIS $n 0.42 1 1 ob enb vss vss"] \
-    [list "D3 $p 32 3 1 vdd vdd vdd vdd" "MP1A $p 32 3 1 fa inn tail tail" "MP2A $p 32 3 1 fb inp tail tail" \
-          "D4 $p 32 3 1 vdd vdd vdd vdd"] \
-    [list "D5 $p 32 3 1 vdd vdd vdd vdd" "MP2B $p 32 3 1 fb inp tail tail" "MP1B $p 32 3 1 fa inn tail tail" \
-          "D6 $p 32 3 1 vdd vdd vdd vdd"] \
-    [list "D7 $q 0.75 10 1 vdd vdd vdd vdd" "MQ1A $q 0.75 10 1 q1 trimn ttail vdd" "MQ2A $q 0.75 10 1 q2 trimp ttail vdd" \
-          "MQ2B $q 0.75 10 1 fb trimp q2 vdd" "MQ1B $q 0.75 10 1 fa trimn q1 vdd" "D8 $q 0.75 10 1 vdd vdd vdd vdd"] \
-    [list "D9 $p 1 8 1 vdd vdd vdd vdd" "ML1A $p 1 8 1 ya oa vdd vdd" "ML3A $p 1 8 1 yb oa vdd vdd" \
-          "ML3B $p 1 8 1 yb oa vdd vdd" "ML1B $p 1 8 1 ya oa vdd vdd" "D10 $p 1 8 1 vdd vdd vdd vdd"] \
-    [list "D11 $p 4 1 1 vdd vdd vdd vdd" "ML2A $p 4 1 1 oa oa ya vdd" "ML4A $p 4 1 1 ob oa yb vdd" \
-          "ML4B $p 4 1 1 ob oa yb vdd" "ML2B $p 4 1 1 oa oa ya vdd" "D12 $p 4 1 1 vdd vdd vdd vdd"] \
-    [list "MT1 $p 8 4 5 x1 vbp vdd vdd" "MT2 $p 32 1 5 tail vbp x1 vdd" "MTT1 $p 8 4 2 x2 vbp vdd vdd" \
-          "MTT2 $p 32 1 2 ttail vbp x2 vdd" "MCB $p 8 4 1 vcn vbp vdd vdd" "MEP $p 0.42 1 1 enb en vdd vdd"] \
-    [list "MO2A $p 8 4 15 out vbp vdd vdd" "MO2B $p 8 4 15 out vbp vdd vdd" "MO1 $n 10 1 8 out ob vss vss" \
-          "RZ $r 0.35 20 1 ob z vss vss"] \
-]
 
-# halves of every matched pair, by device name
+# rows from the top: name, the ring centred on the axis (-1 for rings from the block's left edge), rings;
+# a ring is its body net and its devices from the left: name, device, w, l, fingers, drain, gate,
+# source, 1 for a mirror image; a dummy D has every terminal on its ring's net
+set first_stage [subst {
+    {mirror_1 0 {{vdd {{D $p 1 8 1} {ML1A $p 1 8 1 ya oa vdd 0} {ML2A $p 4 1 1 oa oa ya 0}
+                       {ML4A $p 4 1 1 ob oa yb 1} {ML3A $p 1 8 1 yb oa vdd 1} {D $p 1 8 1}}}}}
+    {mirror_2 0 {{vdd {{D $p 1 8 1} {ML3B $p 1 8 1 yb oa vdd 0} {ML4B $p 4 1 1 ob oa yb 0}
+                       {ML2B $p 4 1 1 oa oa ya 1} {ML1B $p 1 8 1 ya oa vdd 1} {D $p 1 8 1}}}}}
+    {trim_1 0 {{vdd {{D $q 0.75 10 1} {MQ1A $q 0.75 10 1 q1 trimn ttail 1}
+                     {MQ2A $q 0.75 10 1 q2 trimp ttail 0} {D $q 0.75 10 1}}}}}
+    {trim_2 0 {{vdd {{D $q 0.75 10 1} {MQ2B $q 0.75 10 1 fb trimp q2 0}
+                     {MQ1B $q 0.75 10 1 fa trimn q1 1} {D $q 0.75 10 1}}}}}
+    {input_1 1 {{vdd {{MT2 $p 32 1 5 tail vbp x1 0}}}
+                {tail {{D $p 32 3 1} {MP1A $p 32 3 1 fa inn tail 1} {MP2A $p 32 3 1 fb inp tail 0} {D $p 32 3 1}}}
+                {vdd {{MTT2 $p 32 1 2 ttail vbp x2 0}}}}}
+    {input_2 1 {{vdd {{MT1 $p 8 4 5 x1 vbp vdd 0}}}
+                {tail {{D $p 32 3 1} {MP2B $p 32 3 1 fb inp tail 1} {MP1B $p 32 3 1 fa inn tail 0} {D $p 32 3 1}}}
+                {vdd {{MTT1 $p 8 4 2 x2 vbp vdd 0} {MCB $p 8 4 1 vcn vbp vdd 0} {MEP $p 0.42 1 1 enb en vdd 0}}}}}
+    {cascode 0 {{vss {{D $n 16 2 1} {MC1 $n 16 2 1 oa vcn fa 0} {MC2 $n 16 2 1 ob vcn fb 1} {D $n 16 2 1}}}
+                {vss {{MCD $n 0.5 8 1 vcn vcn vss 0}}}}}
+    {sinks_1 0 {{vss {{D $n 8.5 16 1} {MS1A $n 8.5 16 1 fa vbn vss 0} {MS2A $n 8.5 16 1 fb vbn vss 1} {D $n 8.5 16 1}}}}}
+    {sinks_2 0 {{vss {{D $n 8.5 16 1} {MS2B $n 8.5 16 1 fb vbn vss 0} {MS1B $n 8.5 16 1 fa vbn vss 1} {D $n 8.5 16 1}}}}}
+}]
+set output_stage [subst {
+    {enable -1 {{vss {{MEN $n 0.42 1 1 enb en vss 0} {MDIS $n 0.42 1 1 ob enb vss 0} {MO1 $n 10 1 8 out ob vss 0}}}}}
+    {source_1 -1 {{vdd {{MO2A $p 8 4 6 out vbp vdd 0}}}}}
+    {source_2 -1 {{vdd {{MO2B $p 8 4 6 out vbp vdd 0}}}}}
+    {source_3 -1 {{vdd {{MO2C $p 8 4 6 out vbp vdd 0}}}}}
+    {source_4 -1 {{vdd {{MO2D $p 8 4 6 out vbp vdd 0}}}}}
+    {source_5 -1 {{vdd {{MO2E $p 8 4 6 out vbp vdd 0}}}}}
+}]
+
+# metal3 lanes in um: from the axis (first), from the first stage's right edge (edge),
+# from the output stage's left edge (output). A pair's lanes are mirror images, each on the side
+# where its net's track does not cross the axis in the row that sets its length (the lower quad
+# row for gates, the upper one for stubbed drains), so that both halves come out equally long.
+set lanes {
+    {first tail 0} {first vbn 0} {first fa 3} {first fb -3} {first oa -5} {first ob 5}
+    {first ya -7} {first yb 7} {first q1 -7} {first q2 7} {first inn 7} {first inp -7}
+    {first trimn 9} {first trimp -9} {first ttail -11} {first ttail 11} {first vcn -12.5}
+    {first vcn 12.5} {first x1 -14} {first x2 14} {first vbp -16.5}
+    {edge vdd 0.8} {edge vss 0.8} {edge vbp 2.0} {edge en 3.2} {edge enb 4.4}
+    {output vss 0.6} {output ob 1.8} {output out 3.0} {output vdd 4.2} {output vbp 5.4}
+    {output en 6.6} {output enb 7.8}
+}
+set pairs {{fa fb} {oa ob} {ya yb} {q1 q2} {inn inp} {trimn trimp}}
+
+# metal4 links from a net's first-stage lane to its output-stage lane, at its track in a row
+set links {{vdd input_2} {vbp input_2} {en input_2} {enb input_2} {ob cascode} {vss sinks_2}}
+
+# track order in a row
+set net_order {vdd vss tail ttail fa fb oa ob ya yb q1 q2 x1 x2 vcn inn inp trimn trimp vbn vbp en enb out}
+
+# halves of every matched pair, by device name, and their straps as net or net.kind
 set matched {
     {input_pair {MP1A MP1B} {MP2A MP2B}}
     {trim_pair {MQ1A MQ1B} {MQ2A MQ2B}}
@@ -48,8 +67,19 @@ set matched {
     {mirror_lower {ML1A ML1B} {ML3A ML3B}}
     {mirror_upper {ML2A ML2B} {ML4A ML4B}}
 }
+set halves {
+    {input_pair {fa inn} {fb inp}}
+    {trim_pair {q1 trimn} {q2 trimp}}
+    {mirror {ya oa.sd oa.lane} {yb ob.sd ob.lane}}
+}
 
-# rectangles of one layer in a saved cell, in um
+set gap 0.5
+set ring_margin 0.55
+set ring_gap 2.0
+set pitch 0.8
+set cap_side 27.0
+
+# rectangles of some layers in a saved cell, in um
 proc mag_rects {def layers} {
     set handle [open $def.mag]
     set text [read $handle]
@@ -59,13 +89,13 @@ proc mag_rects {def layers} {
     foreach line [split $text "\n"] {
         if {[regexp {^<< (\S+) >>} $line -> current]} continue
         if {[lsearch -exact $layers $current] >= 0 && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-            lappend found [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+            lappend found [lmap v [list $x1 $y1 $x2 $y2] { expr {$v * 0.005} }]
         }
     }
-    return $found
+    return [lsort -real -index 0 $found]
 }
 
-# one generated cell for each distinct device, with its bounding box and terminal places
+# one generated cell for each distinct device, with its bounding box and terminals
 set defs [dict create]
 proc device_def {device w l fingers} {
     global defs
@@ -73,302 +103,394 @@ proc device_def {device w l fingers} {
     if {[dict exists $defs $key]} { return [dict get $defs $key] }
     load ota_scratch -silent
     box values 0 0 0 0
-    if {[string match *res_* $device]} {
-        set params [dict create l $l guard 1 viagl 100]
-    } else {
-        set params [dict create w $w l $l nf $fingers guard 1 topc 0 botc 1 viagl 100]
+    switch -glob $device {
+        *res_* { set params [dict create l $l guard 1 viagl 100] }
+        *cap_* { set params [dict create w $w l $l] }
+        default { set params [dict create w $w l $l nf $fingers guard 0 topc 0 botc 1] }
     }
     magic::gencell sky130::$device unit {*}[dict merge [sky130::${device}_defaults] $params]
     set def [instance list celldef unit]
     load $def
     select top cell
-    set bbox [lmap v [box values] { expr {$v * 0.005} }]
+    set info [dict create def $def bbox [lmap v [box values] { expr {$v * 0.005} }]]
     save $def
     load ota -silent
-
-    # rings: the leftmost column of tap contacts
-    set taps [lsort -real -index 0 [mag_rects $def {psubdiffcont nsubdiffcont}]]
-    set ring [lindex $taps 0]
-    set info [dict create def $def bbox $bbox ring [list [expr {([lindex $ring 0] + [lindex $ring 2]) / 2}] \
-                                                       [expr {[lindex $ring 1] + 0.4}]]]
-    if {[string match *res_* $device]} {
-        set ends [lsort -real -index 1 [mag_rects $def xpolycontact]]
-        if {[llength $ends] != 2} { error "$def: expected two resistor ends" }
-        dict set info ends [lmap e $ends { list [expr {([lindex $e 0] + [lindex $e 2]) / 2}] [expr {([lindex $e 1] + [lindex $e 3]) / 2}] }]
-    } else {
-        set columns [lsort -real -index 0 [mag_rects $def {ndiffc pdiffc}]]
-        set gates [lsort -real -index 0 [mag_rects $def polycont]]
-        if {[llength $columns] != $fingers + 1 || [llength $gates] != $fingers} {
-            error "$def: [llength $columns] contact columns and [llength $gates] gate contacts for $fingers fingers"
+    switch -glob $device {
+        *res_* {
+            dict set info ends [lsort -real -index 1 [lmap e [mag_rects $def xpolycontact] {
+                list [expr {([lindex $e 0] + [lindex $e 2]) / 2}] [expr {([lindex $e 1] + [lindex $e 3]) / 2}] }]]
+            dict set info ring [lindex [mag_rects $def psubdiffcont] 0]
         }
-        dict set info columns $columns
-        dict set info gates $gates
+        *cap_* {
+            dict set info plate [lindex [mag_rects $def mimcapcontact] 0]
+            dict set info metal3 [mag_rects $def metal3]
+        }
+        default {
+            set columns [mag_rects $def {ndiffc pdiffc}]
+            set gates [mag_rects $def polycont]
+            if {[llength $columns] != $fingers + 1 || [llength $gates] != $fingers} {
+                error "$def: [llength $columns] contact columns and [llength $gates] gate contacts for $fingers fingers"
+            }
+            dict set info columns $columns
+            dict set info gates $gates
+            dict set info bottom [expr {[lindex $columns 0 1] - 0.06}]
+        }
     }
     dict set defs $key $info
     return $info
 }
 
-proc via12 {x y} {
-    paint_box m1 [expr {$x - 0.215}] [expr {$y - 0.215}] [expr {$x + 0.215}] [expr {$y + 0.215}]
-    paint_box m2 [expr {$x - 0.215}] [expr {$y - 0.215}] [expr {$x + 0.215}] [expr {$y + 0.215}]
-    contact_box via1 $x $y 0.26 0.26
+proc square {layer x y half} {
+    paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc via23 {x y} {
-    paint_box m2 [expr {$x - 0.225}] [expr {$y - 0.225}] [expr {$x + 0.225}] [expr {$y + 0.225}]
-    paint_box m3 [expr {$x - 0.23}] [expr {$y - 0.23}] [expr {$x + 0.23}] [expr {$y + 0.23}]
-    contact_box via2 $x $y 0.28 0.28
+proc via12 {x y} { square m1 $x $y 0.215; square m2 $x $y 0.215; contact_box via1 $x $y 0.26 0.26 }
+proc via23 {x y} { square m2 $x $y 0.225; square m3 $x $y 0.23; contact_box via2 $x $y 0.28 0.28 }
+proc via34 {x y} { square m3 $x $y 0.3; square m4 $x $y 0.3; contact_box via3 $x $y 0.32 0.32 }
+
+# a horizontal or vertical strap, counted in its net's length of that kind
+proc strap {layer net kind x1 y1 x2 y2 width} {
+    global straps
+    set half [expr {$width / 2.0}]
+    if {$x1 == $x2} {
+        paint_box $layer [expr {$x1 - $half}] $y1 [expr {$x2 + $half}] $y2
+    } else {
+        paint_box $layer $x1 [expr {$y1 - $half}] $x2 [expr {$y2 + $half}]
+    }
+    dict set straps $net.$kind [expr {abs($x2 - $x1) + abs($y2 - $y1) + \
+        ([dict exists $straps $net.$kind] ? [dict get $straps $net.$kind] : 0)}]
 }
 
-proc via34 {x y} {
-    paint_box m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    paint_box m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    contact_box via3 $x $y 0.32 0.32
+proc block_lanes {block} {
+    global resolved
+    return [lmap lane $resolved { if {[lindex $lane 0] ne $block} continue; lrange $lane 1 2 }]
 }
 
-# a terminal's via stack; returns where its m3 stub starts
-proc terminal {x y direction} {
-    via12 $x $y
-    set y2 [expr {$direction eq "up" ? $y + 0.6 : $y - 0.6}]
-    paint_box m2 [expr {$x - 0.215}] $y [expr {$x + 0.215}] $y2
-    via23 $x $y2
-    return [list $x $y2]
+# places one row's rings side by side; device x and the ring edges in um
+proc place_row {row axis} {
+    global gap ring_margin ring_gap
+    lassign $row name centre rings
+    set widths {}
+    set placed {}
+    foreach ring $rings {
+        lassign $ring net devices
+        set x $ring_margin
+        set items {}
+        set well psub
+        foreach entry $devices {
+            lassign $entry device_name device w l fingers drain gate source mirrored
+            if {$device_name eq "D"} { lassign [list $net $net $net 0] drain gate source mirrored }
+            if {[string match *pfet* $device]} { set well nwell }
+            set info [device_def $device $w $l $fingers]
+            lassign [dict get $info bbox] left - right
+            lappend items [list $device_name $info [expr {$x - $left}] $drain $gate $source $mirrored $w]
+            set x [expr {$x + $right - $left + $gap}]
+        }
+        lappend widths [expr {$x - $gap + $ring_margin}]
+        lappend placed [list $net $well $items]
+    }
+    set x $axis
+    if {$centre >= 0} {
+        set x [expr {$axis - [lindex $widths $centre] / 2.0}]
+        foreach width [lrange $widths 0 [expr {$centre - 1}]] { set x [expr {$x - $width - $ring_gap}] }
+    }
+    set rings {}
+    foreach ring $placed width $widths {
+        lassign $ring net well items
+        lappend rings [list $net $well $x [expr {$x + $width}] [lmap item $items { lset item 2 [expr {[lindex $item 2] + $x}] }]]
+        set x [expr {$x + $width + $ring_gap}]
+    }
+    return $rings
+}
+
+# source and drain columns with ties on the ring's sides, and gates, heights from the diffusion's bottom
+proc row_terminals {rings} {
+    set columns {}
+    set gates {}
+    foreach ring $rings {
+        lassign $ring ring_net well left right devices
+        lappend columns [list $ring_net $left 0 0 tie] [list $ring_net $right 0 0 tie]
+        foreach item $devices {
+            lassign $item device_name info ox drain gate source mirrored
+            set bottom [dict get $info bottom]
+            set index $mirrored
+            foreach column [dict get $info columns] {
+                lassign $column x1 y1 x2 y2
+                lappend columns [list [expr {[incr index] % 2 ? $source : $drain}] [expr {$ox + ($x1 + $x2) / 2}] \
+                                     [expr {$y1 - 0.06 - $bottom}] [expr {$y2 + 0.06 - $bottom}] column]
+            }
+            if {$device_name eq "D"} continue
+            lassign [dict get $info gates] first
+            lassign [lindex [dict get $info gates] end] - - x2
+            lappend gates [list $gate [expr {$ox + ([lindex $first 0] + $x2) / 2}] \
+                               [expr {([lindex $first 1] + [lindex $first 3]) / 2 - $bottom}]]
+        }
+    }
+    return [list $columns $gates]
+}
+
+# tracks of one kind packed into the fewest heights, each reaching the lanes of its net;
+# the nets of a pair share a height where they do not cross, so that they stay mirror images
+proc pack_tracks {terminals lanes} {
+    global net_order pairs
+    set spans [dict create]
+    foreach terminal [concat $terminals $lanes] {
+        lassign $terminal net x
+        if {[lsearch -exact $net_order $net] < 0} { error "net $net has no place in the track order" }
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] a b
+            dict set spans $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+        } elseif {[lsearch -index 0 $terminals $net] >= 0} {
+            dict set spans $net [list $x $x]
+        }
+    }
+    set slots {}
+    set tracks {}
+    foreach net $net_order {
+        if {![dict exists $spans $net] || [lsearch -index 0 $tracks $net] >= 0} continue
+        lassign [dict get $spans $net] a b
+        set group [list $net]
+        set partner [lindex [lsearch -inline -index 0 $pairs $net] 1]
+        if {$partner ne "" && [dict exists $spans $partner]} {
+            lassign [dict get $spans $partner] c d
+            if {$a > $d + 0.7 || $c > $b + 0.7} { lappend group $partner }
+        }
+        for {set slot 0} {$slot < [llength $slots]} {incr slot} {
+            set free 1
+            foreach member $group {
+                lassign [dict get $spans $member] a b
+                foreach used [lindex $slots $slot] {
+                    if {$a < [lindex $used 1] + 0.7 && $b > [lindex $used 0] - 0.7} { set free 0 }
+                }
+            }
+            if {$free} break
+        }
+        if {$slot == [llength $slots]} { lappend slots {} }
+        foreach member $group {
+            lassign [dict get $spans $member] a b
+            lset slots $slot [concat [lindex $slots $slot] [list [list $a $b]]]
+            lappend tracks [list $member $a $b $slot]
+        }
+    }
+    return [list $tracks [llength $slots]]
+}
+
+# draws a block's rows downwards from top: rings, devices, tracks and their vias
+proc draw_block {block rows axis top} {
+    global pitch ring_margin ring_gap centre stops track_y
+    set lanes [block_lanes $block]
+    set previous {}
+    foreach row $rows {
+        set name [lindex $row 0]
+        set rings [place_row $row $axis]
+        lassign [row_terminals $rings] columns gates
+        lassign [pack_tracks $columns $lanes] sd_tracks sd_count
+        lassign [pack_tracks $gates $lanes] gate_tracks gate_count
+
+        # gate tracks under the diffusion's bottom edge, source and drain tracks from 0.6 um above it
+        set low [expr {-0.32 - $pitch * max($gate_count, 1) - 0.6}]
+        set tracks_high [expr {0.6 + $pitch * ($sd_count - 1) + 0.6}]
+        set heights [lmap ring $rings {
+            tcl::mathfunc::max $tracks_high {*}[lmap item [lindex $ring 4] { expr {[lindex $item 7] + $ring_margin} }]
+        }]
+        set high [tcl::mathfunc::max {*}$heights]
+        set nets [lmap ring $rings { lindex $ring 0 }]
+        if {$previous ne "" && $nets ne $previous} { set top [expr {$top - $ring_gap}] }
+        set previous $nets
+        set db [expr {$top - $high}]
+
+        # a ring far lower than its row keeps its own height; dummies get every terminal on their ring
+        foreach ring $rings height $heights {
+            lassign $ring ring_net well left right_edge devices
+            if {$high - $height < 2 * $ring_gap} { set height $high }
+            box values [um $left] [um [expr {$db + $low}]] [um $right_edge] [um [expr {$db + $height}]]
+            if {$well eq "nwell"} { sky130::nwell_draw } else { sky130::subconn_guard_draw }
+            foreach item $devices {
+                lassign $item device_name info ox
+                set oy [expr {$db - [dict get $info bottom]}]
+                box values [um $ox] [um $oy] [um $ox] [um $oy]
+                getcell [dict get $info def] child 0 0
+                dict set centre $device_name [list $ox $oy]
+                lassign [lindex [dict get $info gates] 0] gx1 gy1
+                lassign [lindex [dict get $info gates] end] - - gx2 gy2
+                paint_box m1 [expr {$ox + $gx1 - 0.06}] [expr {$oy + $gy1 - 0.03}] [expr {$ox + $gx2 + 0.06}] [expr {$oy + $gy2 + 0.03}]
+                if {$device_name ne "D"} continue
+                lassign [lindex [dict get $info columns] 0] cx1
+                lassign [lindex [dict get $info columns] end] - - cx2
+                paint_box m1 [expr {$ox + $cx1 - 0.03}] [expr {$oy + $gy1 - 0.03}] [expr {$ox + $cx2 + 0.03}] [expr {$oy + $gy2 + 0.03}]
+                foreach cx [list $cx1 [expr {$cx2 - 0.17}]] {
+                    paint_box m1 [expr {$ox + $cx - 0.03}] [expr {$oy + $gy1 - 0.03}] [expr {$ox + $cx + 0.2}] [expr {$db + 0.1}]
+                }
+            }
+        }
+
+        # tracks with vias to their terminals, metal1 stubs where a terminal ends short of its track
+        foreach kind {sd gate} tracks [list $sd_tracks $gate_tracks] terminals [list $columns $gates] {
+            set tag [expr {$block eq "first" ? $kind : "out"}]
+            foreach track $tracks {
+                lassign $track net a b slot
+                set y [expr {$kind eq "sd" ? $db + 0.6 + $pitch * $slot : $db - 0.32 - $pitch * ($slot + 1)}]
+                strap m2 $net $tag $a $y $b $y 0.46
+                paint_box m2 [expr {$a - 0.25}] [expr {$y - 0.23}] [expr {$b + 0.25}] [expr {$y + 0.23}]
+                dict set track_y "$net $name" $y
+                foreach lane $lanes {
+                    if {[lindex $lane 0] eq $net} { dict lappend stops "$block $lane" [list $y via] }
+                }
+                foreach terminal [lsearch -all -inline -index 0 $terminals $net] {
+                    lassign $terminal - x end column_top type
+                    if {$kind eq "gate"} {
+                        strap m1 $net $tag $x $y $x [expr {$db + $end}] 0.23
+                    } elseif {$type eq "tie"} {
+                        contact_box mcon $x $y 0.17 0.17
+                    } elseif {$y > $db + $column_top - 0.1} {
+                        strap m1 $net $tag $x [expr {$db + $column_top - 0.1}] $x $y 0.23
+                    }
+                    via12 $x $y
+                }
+            }
+        }
+        set top [expr {$db + $low}]
+    }
 }
 
 proc draw_ota {} {
-    global rows matched ports gap track_pitch track_width stub_width channel_margin spine_pitch spine_width cap_side
+    global first_stage output_stage lanes links pairs matched halves ports cap_side
+    global centre straps stops track_y resolved
+    foreach name {centre straps stops track_y} { set $name [dict create] }
 
     start_cell ota
 
-    # device sizes first, so that each row knows its height
-    set row_height {}
-    foreach row $rows {
-        set height 0.0
-        foreach entry $row {
-            lassign $entry name device w l fingers
-            lassign [dict get [device_def $device $w $l $fingers] bbox] left bottom right top
-            set height [expr {max($height, $top - $bottom)}]
+    # lanes in um, once the first stage's right edge is known
+    set edge [tcl::mathfunc::max {*}[lmap row $first_stage { lindex [place_row $row 0.0] end 3 }]]
+    set output_left [expr {$edge + 6.0}]
+    set resolved [lmap lane $lanes {
+        lassign $lane block net x
+        switch $block {
+            edge { list first $net [expr {$edge + $x}] }
+            output { list output $net [expr {$output_left + $x}] }
+            default { set lane }
         }
-        lappend row_height $height
+    }]
+    draw_block first $first_stage 0.0 0.0
+
+    # Cc as two MIM units stacked at the top of the output stage, bottom plates joined on metal3 and
+    # top plates on metal4; Rz on their left
+    set cap [device_def sky130_fd_pr__cap_mim_m3_1 $cap_side $cap_side 1]
+    set rz [device_def sky130_fd_pr__res_high_po_0p35 0.35 20 1]
+    lassign [dict get $cap bbox] cl cb - ct
+    lassign [dict get $rz bbox] rl rb rr rt
+    set metal3 [dict get $cap metal3]
+    set plate_left [tcl::mathfunc::min {*}[lmap b $metal3 { lindex $b 0 }]]
+    set plate_bottom [tcl::mathfunc::min {*}[lmap b $metal3 { lindex $b 1 }]]
+    set plate_top [tcl::mathfunc::max {*}[lmap b $metal3 { lindex $b 3 }]]
+    lassign [dict get $cap plate] px1 py1 px2 py2
+    set rz_x [expr {$output_left + 4.2 - $rl}]
+    set rz_y [expr {-$rt - 1.0}]
+    set cap_x [expr {$rz_x + $rr + 1.5 - $cl}]
+    set upper_y [expr {-$ct}]
+    set lower_y [expr {$upper_y - ($ct - $cb + 3.0)}]
+    foreach oy [list $upper_y $lower_y] {
+        box values [um $cap_x] [um $oy] [um $cap_x] [um $oy]
+        getcell [dict get $cap def] child 0 0
     }
+    set cap_left [expr {$cap_x + $plate_left}]
+    set cap_bottom [expr {$lower_y + $cb}]
+    paint_box m3 $cap_left [expr {$lower_y + $plate_top - 0.5}] [expr {$cap_left + 1.0}] [expr {$upper_y + $plate_bottom + 0.5}]
+    set px [expr {$cap_x + ($px1 + $px2) / 2}]
+    paint_box m4 [expr {$px - 1.0}] [expr {$lower_y + $py2 - 1.0}] [expr {$px + 1.0}] [expr {$upper_y + $py1 + 1.0}]
+    box values [um $rz_x] [um $rz_y] [um $rz_x] [um $rz_y]
+    getcell [dict get $rz def] child 0 0
 
-    # stubs: up from drains, sources, bodies and upper resistor ends into the channel above;
-    # down from gates and lower resistor ends into the channel below
-    set up [dict create]
-    set down [dict create]
-    set centre [dict create]
-    set rows_right 0.0
-    set row_bottom {}
-    set y 0.0
-    set count [llength $rows]
-    for {set index 0} {$index < $count} {incr index} {
-        lappend row_bottom $y
-        set x 0.0
-        foreach entry [lindex $rows $index] {
-            lassign $entry name device w l fingers drain gate source body
-            if {[string match D* $name]} {
-                set rail [expr {[string match *nfet* $device] ? "vss" : "vdd"}]
-                lassign [list $rail $rail $rail $rail] drain gate source body
-            }
-            set info [device_def $device $w $l $fingers]
-            lassign [dict get $info bbox] left bottom right top
-            set ox [expr {$x - $left}]
-            set oy [expr {$y + ([lindex $row_height $index] - ($top - $bottom)) / 2 - $bottom}]
-            box values [um $ox] [um $oy] [um $ox] [um $oy]
-            getcell [dict get $info def] child 0 0
-            dict set centre $name [list $ox $oy]
-
-            lassign [dict get $info ring] rx ry
-            set rx [expr {$ox + $rx}]
-            set ry [expr {$oy + $ry}]
-            via12 $rx $ry
-            paint_box m2 [expr {$rx - 0.9}] [expr {$ry - 0.215}] $rx [expr {$ry + 0.215}]
-            via23 [expr {$rx - 0.9}] $ry
-            dict lappend up $index [list $body [expr {$rx - 0.9}] $ry]
-
-            if {[dict exists $info ends]} {
-                lassign [dict get $info ends] lower upper
-                dict lappend down $index [list $gate {*}[terminal [expr {$ox + [lindex $lower 0]}] [expr {$oy + [lindex $lower 1]}] down]]
-                dict lappend up $index [list $drain {*}[terminal [expr {$ox + [lindex $upper 0]}] [expr {$oy + [lindex $upper 1]}] up]]
-            } else {
-                set column 0
-                foreach c [dict get $info columns] {
-                    lassign $c x1 y1 x2 y2
-                    set net [expr {$column % 2 ? $drain : $source}]
-                    dict lappend up $index [list $net {*}[terminal [expr {$ox + ($x1 + $x2) / 2}] [expr {$oy + $y2 - 0.1}] up]]
-                    incr column
-                }
-                set gates [dict get $info gates]
-                lassign [lindex $gates 0] gx1 gy1 gx2 gy2
-                lassign [lindex $gates end] hx1 hy1 hx2 hy2
-                # the generator's gate metal stands 0.03 um over the contact, 0.16 um under the columns
-                paint_box m1 [expr {$ox + $gx1 - 0.06}] [expr {$oy + $gy1 - 0.03}] [expr {$ox + $hx2 + 0.06}] [expr {$oy + $gy2 + 0.03}]
-                set gx [expr {$ox + ($gx1 + $gx2) / 2}]
-                set gy [expr {$oy + $gy2 + 0.03 - 0.215}]
-                dict lappend down $index [list $gate {*}[terminal $gx $gy down]]
-            }
-            set x [expr {$x + $right - $left + $gap}]
-        }
-        set rows_right [expr {max($rows_right, $x)}]
-        set y [expr {$y + [lindex $row_height $index]}]
-
-        # channel above this row: tracks of the stubs rising from it, then of those falling from the next
-        set rising [lsort -unique [lmap s [expr {[dict exists $up $index] ? [dict get $up $index] : {}}] { lindex $s 0 }]]
-        set next [expr {$index + 1}]
-        set falling {}
-        if {$next < $count} {
-            foreach entry [lindex $rows $next] {
-                lassign $entry name device w l fingers drain gate
-                if {[string match D* $name]} { set gate [expr {[string match *nfet* $device] ? "vss" : "vdd"}] }
-                lappend falling $gate
-            }
-            set falling [lsort -unique $falling]
-        }
-        set track_y [dict create]
-        set ty [expr {$y + $channel_margin}]
-        foreach net $rising { dict set track_y up,$net $ty; set ty [expr {$ty + $track_pitch}] }
-        set ty [expr {$ty + $channel_margin}]
-        foreach net $falling { dict set track_y down,$net $ty; set ty [expr {$ty + $track_pitch}] }
-        dict set channels $index $track_y
-        set y [expr {$ty + $channel_margin}]
-    }
-    # the channel under the first row holds its gates alone
-    set falling {}
-    foreach entry [lindex $rows 0] {
-        lassign $entry name device w l fingers drain gate
-        if {[string match D* $name]} { set gate vss }
-        lappend falling $gate
-    }
-    set track_y [dict create]
-    set ty [expr {-$channel_margin}]
-    foreach net [lsort -unique -decreasing $falling] { dict set track_y down,$net $ty; set ty [expr {$ty - $track_pitch}] }
-    dict set channels -1 $track_y
-
-    # stubs to their tracks, and each track's reach
-    set reach [dict create]
-    set track_count [dict create]
-    foreach direction {up down} stubs [list $up $down] {
-        dict for {index list} $stubs {
-            set channel [expr {$direction eq "up" ? $index : $index - 1}]
-            foreach stub $list {
-                lassign $stub net sx sy
-                set ty [dict get $channels $channel $direction,$net]
-                paint_box m3 [expr {$sx - $stub_width / 2}] [expr {min($sy, $ty)}] [expr {$sx + $stub_width / 2}] [expr {max($sy, $ty)}]
-                via23 $sx $ty
-                set key "$channel $direction $net"
-                if {![dict exists $reach $key]} { dict set reach $key [list $sx $sx $ty]; dict incr track_count $net }
-                lassign [dict get $reach $key] a b
-                dict set reach $key [list [expr {min($a, $sx)}] [expr {max($b, $sx)}] $ty]
-            }
+    # z from Rz's upper end to the top plates on metal4; ob from its lower end, its ring to vss and
+    # out to the bottom plates to their lanes
+    lassign [dict get $rz ends] lower upper
+    set zx [expr {$rz_x + [lindex $upper 0]}]
+    set zy [expr {$rz_y + [lindex $upper 1]}]
+    via12 $zx $zy
+    via23 $zx $zy
+    via34 $zx $zy
+    strap m4 z out $zx $zy $px $zy 0.6
+    lassign [dict get $rz ring] tx1 - tx2
+    set middle [expr {$rz_y + ([lindex $lower 1] + [lindex $upper 1]) / 2}]
+    set ends [list ob [expr {$rz_x + [lindex $lower 0]}] [expr {$rz_y + [lindex $lower 1]}] m2 \
+                  vss [expr {$rz_x + ($tx1 + $tx2) / 2}] $middle m2 out [expr {$cap_left + 0.5}] [expr {$middle + 3.0}] m3]
+    foreach {net x y layer} $ends {
+        set lane_x [lindex [lsearch -inline -index 0 [block_lanes output] $net] 1]
+        if {$layer eq "m2"} {
+            via12 $x $y
+            strap m2 $net out $lane_x $y $x $y 0.46
+            dict lappend stops "output $net $lane_x" [list $y via]
+        } else {
+            strap m3 $net out $lane_x $y $x $y 0.6
+            dict lappend stops "output $net $lane_x" [list $y]
         }
     }
 
-    # a spine for every port, for z and Cc, and for every net on two or more tracks
-    set spine_nets $ports
-    lappend spine_nets z
-    dict for {net tracks} $track_count {
-        if {$tracks > 1 && [lsearch -exact $spine_nets $net] < 0} { lappend spine_nets $net }
-    }
-    set spine_x [dict create]
-    set sx [expr {$rows_right + 2.0}]
-    foreach net $spine_nets {
-        dict set spine_x $net $sx
-        set sx [expr {$sx + $spine_pitch}]
-    }
-    set spines_right $sx
+    draw_block output $output_stage $output_left [expr {$cap_bottom - 2.0}]
 
-    set span [dict create]
+    # metal4 links between the two blocks
+    foreach link $links {
+        lassign $link net row
+        set y [dict get $track_y "$net $row"]
+        set from [lindex [lsort -real -index 1 [lsearch -all -inline -index 0 [block_lanes first] $net]] end 1]
+        set to [lindex [lsort -real -index 1 [lsearch -all -inline -index 0 [block_lanes output] $net]] 0 1]
+        via34 $from $y
+        via34 $to $y
+        strap m4 $net link $from $y $to $y 0.3
+        dict lappend stops "output $net $to" [list $y]
+    }
+
+    # lanes from their lowest to their highest stop; no two nets' lanes meet, none crosses Cc or Rz
+    foreach pair $pairs {
+        lassign $pair a b
+        foreach lane [block_lanes first] {
+            lassign $lane net x
+            if {$net eq $a && [lsearch -exact [block_lanes first] [list $b [expr {-$x}]]] < 0} { error "lane of $a at $x has no mirror image" }
+        }
+    }
+    foreach lane $resolved {
+        if {![dict exists $stops $lane]} { error "lane [lrange $lane 1 2] meets no track" }
+    }
+    set drawn {}
     set label_at [dict create]
-    dict for {key place} $reach {
-        lassign $key channel direction net
-        lassign $place a b ty
-        if {[dict exists $spine_x $net]} {
-            set b [dict get $spine_x $net]
-            via23 $b $ty
-            if {![dict exists $span $net]} { dict set span $net [list $ty $ty] }
-            lassign [dict get $span $net] low high
-            dict set span $net [list [expr {min($low, $ty)}] [expr {max($high, $ty)}]]
+    dict for {key points} $stops {
+        lassign $key block net x
+        set ys [lsort -real -unique [lmap point $points { lindex $point 0 }]]
+        set low [lindex $ys 0]
+        set high [lindex $ys end]
+        foreach other $drawn {
+            lassign $other other_net other_x other_low other_high
+            if {$other_net ne $net && abs($other_x - $x) < 1.0 && $low < $other_high + 0.8 && $high > $other_low - 0.8} {
+                error "lanes of $net and $other_net meet at x = $x"
+            }
         }
-        paint_box m2 [expr {$a - 1.0}] [expr {$ty - $track_width / 2}] [expr {$b + 0.2}] [expr {$ty + $track_width / 2}]
-        if {![dict exists $label_at $net]} { dict set label_at $net [list m2 [expr {$a - 0.7}] $ty] }
+        if {$block eq "output" && $x > $output_left + 3.5 && $high > $cap_bottom - 1.0} { error "lane of $net crosses Cc or Rz" }
+        lappend drawn [list $net $x $low $high]
+        strap m3 $net [expr {$block eq "first" ? "lane" : "out"}] $x $low $x $high 0.46
+        foreach point [lsort -unique $points] {
+            if {[lindex $point 1] eq "via"} { via23 $x [lindex $point 0] }
+        }
+        foreach y1 [lrange $ys 0 end-1] y2 [lrange $ys 1 end] {
+            if {![dict exists $label_at $net] || $y2 - $y1 > [lindex [dict get $label_at $net] 2]} {
+                dict set label_at $net [list $x [expr {($y1 + $y2) / 2}] [expr {$y2 - $y1}]]
+            }
+        }
     }
 
-    # Cc as two MIM units stacked beside the output stage, top plates joined on m4
-    set output_row [expr {$count - 1}]
-    set cap_x [expr {$spines_right + 4.0}]
-    set cap_y [expr {[lindex $row_bottom [expr {$output_row - 1}]]}]
-    load ota_scratch -silent
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit \
-        {*}[dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [dict create w $cap_side l $cap_side]]
-    set cap [instance list celldef unit]
-    load $cap
-    select top cell
-    lassign [lmap v [box values] { expr {$v * 0.005} }] cl cb cr ct
-    save $cap
-    load ota -silent
-    set plate [lindex [mag_rects $cap mimcapcontact] 0]
-    set bottom_plate [mag_rects $cap metal3]
-    set ml [tcl::mathfunc::min {*}[lmap b $bottom_plate { lindex $b 0 }]]
-    set mb [tcl::mathfunc::min {*}[lmap b $bottom_plate { lindex $b 1 }]]
-    set mt [tcl::mathfunc::max {*}[lmap b $bottom_plate { lindex $b 3 }]]
-    set cap_origin {}
-    foreach k {0 1} {
-        set ox [expr {$cap_x - $cl}]
-        set oy [expr {$cap_y + $k * ($ct - $cb + 3.0) - $cb}]
-        box values [um $ox] [um $oy] [um $ox] [um $oy]
-        getcell $cap child 0 0
-        lappend cap_origin [list $ox $oy]
-    }
-    lassign [lindex $cap_origin 0] ox0 oy0
-    lassign [lindex $cap_origin 1] ox1 oy1
-    # bottom plates on m3 at the left edge, top plates on m4 over their contacts
-    paint_box m3 [expr {$ox0 + $ml}] [expr {$oy0 + $mt - 0.5}] [expr {$ox0 + $ml + 1.0}] [expr {$oy1 + $mb + 0.5}]
-    set px [expr {([lindex $plate 0] + [lindex $plate 2]) / 2}]
-    paint_box m4 [expr {$ox0 + $px - 1.0}] [expr {$oy0 + [lindex $plate 3] - 1.0}] [expr {$ox0 + $px + 1.0}] [expr {$oy1 + [lindex $plate 1] + 1.0}]
-
-    # straps to the spines of out and z, inside the row below the output stage where no track runs
-    set out_y [expr {$oy0 + $cb + 4.0}]
-    set z_y [expr {$oy0 + $cb + 8.0}]
-    set tab_x [expr {$ox0 + $ml - 1.5}]
-    paint_box m3 [expr {$tab_x - 0.3}] [expr {$out_y - 0.3}] [expr {$ox0 + $ml + 0.5}] [expr {$out_y + 0.3}]
-    via23 $tab_x $out_y
-    set strap_x [dict get $spine_x out]
-    paint_box m2 [expr {$strap_x - 0.2}] [expr {$out_y - 0.15}] $tab_x [expr {$out_y + 0.15}]
-    via23 $strap_x $out_y
-    set top_x [expr {$ox0 + $ml - 3.5}]
-    paint_box m4 [expr {$top_x - 0.3}] [expr {$z_y - 0.3}] [expr {$ox0 + [lindex $plate 0] + 1.0}] [expr {$z_y + 0.3}]
-    via34 $top_x $z_y
-    paint_box m3 [expr {$top_x - 1.1}] [expr {$z_y - 0.3}] $top_x [expr {$z_y + 0.3}]
-    via23 [expr {$top_x - 0.8}] $z_y
-    set strap_x [dict get $spine_x z]
-    paint_box m2 [expr {$strap_x - 0.2}] [expr {$z_y - 0.15}] [expr {$top_x - 0.8}] [expr {$z_y + 0.15}]
-    via23 $strap_x $z_y
-    foreach net {out z} strap [list $out_y $z_y] {
-        lassign [dict get $span $net] low high
-        dict set span $net [list [expr {min($low, $strap)}] [expr {max($high, $strap)}]]
-    }
-
-    # spines, ports on them in the schematic's order, other nets named on a track
-    dict for {net x} $spine_x {
-        if {![dict exists $span $net]} { error "net $net has a spine and no track" }
-        lassign [dict get $span $net] low high
-        paint_box m3 [expr {$x - $spine_width / 2}] [expr {$low - 0.3}] [expr {$x + $spine_width / 2}] [expr {$high + 1.0}]
-        dict set label_at $net [list m3 $x [expr {$high + 0.7}]]
-    }
+    # ports in the schematic's order, other nets named too, each between two vias of a lane
     set index 0
     foreach net $ports {
-        if {![dict exists $label_at $net]} { error "port $net has no metal" }
-        lassign [dict get $label_at $net] layer x y
+        if {![dict exists $label_at $net]} { error "port $net has no lane" }
+        lassign [dict get $label_at $net] x y
         box values [um $x] [um $y] [um $x] [um $y]
-        label $net c $layer
+        label $net c m3
         port make [incr index]
     }
     dict for {net place} $label_at {
         if {[lsearch -exact $ports $net] >= 0} continue
-        lassign $place layer x y
+        lassign $place x y
         box values [um $x] [um $y] [um $x] [um $y]
-        label $net c $layer
+        label $net c m3
     }
 
     # centroid of each half of every matched pair
@@ -377,22 +499,34 @@ proc draw_ota {} {
         lassign $group label first second
         set points {}
         foreach half [list $first $second] {
-            set sx 0.0
-            set sy 0.0
-            foreach name $half {
-                lassign [dict get $centre $name] cx cy
-                set sx [expr {$sx + $cx}]
-                set sy [expr {$sy + $cy}]
-            }
-            lappend points [list [expr {$sx / [llength $half]}] [expr {$sy / [llength $half]}]]
+            set xs [lmap name $half { lindex [dict get $centre $name] 0 }]
+            set ys [lmap name $half { lindex [dict get $centre $name] 1 }]
+            lappend points [list [expr {[tcl::mathop::+ {*}$xs] / [llength $half]}] [expr {[tcl::mathop::+ {*}$ys] / [llength $half]}]]
         }
         lassign $points a b
-        set dx [expr {[lindex $a 0] - [lindex $b 0]}]
-        set dy [expr {[lindex $a 1] - [lindex $b 1]}]
-        set verdict [expr {abs($dx) < 5e-4 && abs($dy) < 5e-4 ? "ok" : "FAIL, halves must share a centroid"}]
-        if {![string equal $verdict ok]} { set failed 1 }
+        set ok [expr {abs([lindex $a 0] - [lindex $b 0]) < 5e-4 && abs([lindex $a 1] - [lindex $b 1]) < 5e-4}]
+        if {!$ok} { set failed 1 }
         puts [format "centroid %-12s %-10s (%8.3f, %8.3f) um  %-10s (%8.3f, %8.3f) um  %s" $label \
-                  [join $first +] {*}$a [join $second +] {*}$b $verdict]
+                  [join $first +] {*}$a [join $second +] {*}$b [expr {$ok ? "ok" : "FAIL, halves must share a centroid"}]]
+    }
+
+    # strap length of each half, which must agree within 1 %
+    foreach group $halves {
+        lassign $group label first second
+        set lengths [lmap half [list $first $second] {
+            set total 0.0
+            dict for {key length} $straps {
+                foreach part $half {
+                    if {$key eq $part || [string match $part.* $key]} { set total [expr {$total + $length}] }
+                }
+            }
+            set total
+        }]
+        lassign $lengths a b
+        set ok [expr {abs($a - $b) <= 0.01 * max($a, $b)}]
+        if {!$ok} { set failed 1 }
+        puts [format "strap    %-12s %-20s %8.2f um  %-20s %8.2f um  %s" $label [join $first +] $a [join $second +] $b \
+                  [expr {$ok ? "ok" : "FAIL, halves differ by more than 1 %"}]]
     }
 
     write_cell ota
