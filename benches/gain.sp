@@ -13,6 +13,10 @@
 set num_threads=1
 set numdgt=10
 
+* an operating point that stepping cannot find falls back to a transient of 1 ms, long
+* enough for bias_ref to start; the default 10 us left it in its second state
+optran 0 1 1 1u 1m 0
+
 * first operating point, compared at the end with a transient from zero
 op
 let vbn_op = v(xdut.vbn)

@@ -9,6 +9,10 @@
 set num_threads=1
 set numdgt=10
 
+* an operating point that stepping cannot find falls back to a transient of 1 ms, long
+* enough for bias_ref to start; the default 10 us left it in its second state
+optran 1 1 1 1u 1m 0
+
 * calibration mode, both arms on inn at 0 V
 op
 let offset_raw_uv = 1e6*(v(out) - v(vref))/21

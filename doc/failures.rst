@@ -80,7 +80,7 @@ Power-up state of the model's output latch
    The model's SR output latch has two stable states and, at a constant supply, the operating point left it at the unstable middle, which put ``cmp`` at half the supply. ``analysis("static")`` in OpenVAF did not select a branch for ngspice's operating point before a transient, so it could not preset the latch. The latch is now pulled low while the supply is under 0.5 V, and the model's benches ramp the supply from zero as ``top`` does.
 
 Second DC state of ``bias_ref``
-   In the first model bench the trim weights of slow_cold sample 4 came out as 1.18 mV for bit 0 and 0.60 mV for bit 2, and the model's residual read 389.7 uV. Of the nine operating points, some settled ``bias_ref`` with ``vbn`` at 614.6 mV and others at 625.0 mV, with 10 % more current and ``ready`` 3 mV above the supply. Source stepping finds the second state every time and gmin stepping finds either. A transient started from that state returns to the first within 1 ms, and a transient from zero reaches the first, so the second is an artefact of the operating point and not a state that the circuit holds. The model bench now takes the raw offset, the bit weights, the settling and the transistor gain from transients from zero with the code stepped by a source, and no longer from operating points. A DC sweep of the code kept neither state, because its continuation failed at most codes and fell back to stepping. The other benches of the amplifier (``offset``, ``gain``, ``cmrr``, ``transfer``, ``stability``, ``noise``, ``bandwidth``) still take operating points. Each of them now ends with a transient from zero and prints ``dc_state_uv``, the distance of its first operating point's ``vbn`` from the end of that transient, which the ``dc_state`` rows hold to 100 uV, a hundredth of the distance to the second state. A first version ran the transient for 300 us and read 28 uV at slow_cold, because ``vbn`` was still settling, and 0.015 uV after 1 ms, so the transient runs 1 ms. The later operating points of each deck's trim search start from the first one and are not compared.
+   In the first model bench the trim weights of slow_cold sample 4 came out as 1.18 mV for bit 0 and 0.60 mV for bit 2, and the model's residual read 389.7 uV. Of the nine operating points, some settled ``bias_ref`` with ``vbn`` at 614.6 mV and others at 625.0 mV, with 10 % more current and ``ready`` 3 mV above the supply. Source stepping finds the second state every time and gmin stepping finds either. A transient started from that state returns to the first within 1 ms, and a transient from zero reaches the first, so the second is an artefact of the operating point and not a state that the circuit holds. The model bench now takes the raw offset, the bit weights, the settling and the transistor gain from transients from zero with the code stepped by a source, and no longer from operating points. A DC sweep of the code kept neither state, because its continuation failed at most codes and fell back to stepping. The other benches of the amplifier (``offset``, ``gain``, ``cmrr``, ``transfer``, ``stability``, ``noise``, ``bandwidth``) still take operating points. Each of them now ends with a transient from zero and prints ``dc_state_uv``, the distance of its first operating point's ``vbn`` from the end of that transient, which the ``dc_state`` rows hold to 100 uV, a hundredth of the distance to the second state. A first version ran the transient for 300 us and read 28 uV at slow_cold, because ``vbn`` was still settling, and 0.015 uV after 1 ms, so the transient runs 1 ms. The later operating points of each deck's trim search start from the first one and are not compared. The check then found sample 7 of the ``offset`` bench at slow_cold 14.3 mV away: every stepping method had failed, and ngspice's last resort, a transient of 10 us from zero, had ended before ``bias_ref`` started. That sample read a raw offset of -1,001 uV and a trim range of 14.5 mV instead of +279 uV and 18.3 mV. The decks now set that fallback to 1 ms (``optran``), and the same samples read 1.3 uV at most. The ``offset`` bench's samples at slow_cold and fast_hot are now checked too.
 
 Two runs of one sample that did not repeat
    In the CI run of commit 2487370 the ``model`` bench stopped at fast_hot sample 26, because the mid-code output of its second amplifier run differed from the first by 52 uV (2.49 uV input-referred, against the bench's 0.5 uV bound for the same sample). Both runs were rerun by hand from that run's decks. At the default reltol of 1e-3 the settled output wandered by up to 50 uV from one time step to the next in both, and their time steps had parted before 50 us. With ``.options reltol=1e-4`` in both decks the two runs gave 0.8990180 V to seven digits and held it from 200 us to 300 us, and the trim deck took 6.9 s instead of 2.7 s. The bound was kept, and both decks now run at reltol 1e-4.

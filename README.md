@@ -136,7 +136,7 @@ for cell in gain_network ladder_array ota strongarm input_switch ladder_switch b
 |---|---|---|
 | `gain_network` | interleaved two-arm spiral, arms mirrored, dummy ring | ratio R2/R1 of each arm over 30 samples (locked) |
 | `ladder_array` | interleaved spiral, single tiles by impact, dummy ring | DNL with the legs driven from the bench over 30 samples (locked) |
-| `ota` | input pair as a common-centroid quad, trim pair, sinks and mirror ABBA, dummies at the row ends | phase margin into 20 pF in a feedback fixture of kit resistors at 1/21 |
+| `ota` | input pair, trim pair, sinks and cascode mirror each as a two-row common-centroid quad on one axis, dummies at the row ends, Cc and Rz beside the output stage | phase margin into 20 pF in a feedback fixture of kit resistors at 1/21 |
 | `strongarm` | mirror image about the vertical axis, input pair as a common-centroid quad | trip point over 30 samples |
 | `input_switch` | S_P, S_C, S_N and the replicas in one row, one orientation | on-resistance of S_P less that of S_N |
 | `ladder_switch` | eight equal slices in bit order on one `vref` rail | largest leg on-resistance |
