@@ -149,9 +149,10 @@ def write_document(corners, lines, commit, date, failures):
         "",
         f"This file was written by ``scripts/crossings.py`` (``make crossings``) from the runs of commit"
         f" {commit} on {date}, one ``signoff sim`` run for each bench and crossing. The worst value is"
-        " the worst of every figure that the bench printed there, and the status is signoff's. signoff"
-        " words every status of a configuration of kind models as on the schematic, but the drawn"
-        " ``gain_network`` and ``ladder_array`` were simulated from their extraction in every bench that uses them.",
+        " the worst of every figure that the bench printed there, and the status is signoff's. Every"
+        " drawn cell was simulated from its extraction in every bench that uses it, and signoff words a"
+        " status as on the schematic where the bench also simulates the kit's logic cells (``startup``"
+        " and ``latch``).",
         "",
         "Crossings",
         "---------",
