@@ -106,7 +106,7 @@ make check
 
 `make check` builds every netlist, the synthesised logic and its routed layout from the OpenROAD flow, the Verilog-A model (`model/snapina.va`, compiled by OpenVAF, described in `doc/model.rst`) with the logic compiled by Icarus, the generated cells and their layout, runs pytest on the measurement code and the allocation, and then `signoff run` on every configuration in `signoff/`. `signoff/crossings.toml` holds the cases kept from the crossing runs. What is not met or not built yet is listed in `signoff/pending`.
 
-The crossing runs are not part of CI. They run each block's shortest bench once at the crossings of process, supply, temperature and passives beyond the three sign-off corners (corners in `crossings/crossings.toml`, benches in `scripts/crossings.py`), on two cores in about 4 minutes, and write `doc/crossings.rst` from a clean checkout:
+The crossing runs are not part of CI. They run each block's shortest bench once at the crossings of process, supply, temperature and passives beyond the three sign-off corners (corners in `crossings/crossings.toml`, benches in `scripts/crossings.py`), on two cores in about 10 minutes, and write `doc/crossings.rst` from a clean checkout:
 
 ```
 make crossings
