@@ -42,19 +42,19 @@ Blocks
      - vdd vss inp inn vref en cal trim7..trim0 out ready
      - amplifier, bias and trim chain without latch and logic, for the DC and AC benches
    * - ``bias_ref``
-     - xschem
+     - xschem, drawn
      - vdd vss en vbp vbn ready
      - beta multiplier in weak inversion with start-up leg, current and supply detectors
    * - ``ota``
-     - xschem
+     - xschem, drawn
      - vdd vss en inp inn trimp trimn vbp vbn out
      - folded-cascode first stage with the trim pair on a mirrored tail, Miller-compensated second stage
    * - ``input_switch``
-     - xschem
+     - xschem, drawn
      - vdd vss cal inp inn armp armn nodep noden trackp trackn
      - matched NMOS series switches with break-before-make, and replica switches of 1/20 width in series with each R2
    * - ``gain_network``
-     - generated xschem
+     - generated xschem, drawn
      - armp armn nodep noden trackp trackn vref out vss
      - R1 of four 400 kohm units in parallel and R2 of five in series, per arm
    * - ``trim_dac``
@@ -62,15 +62,15 @@ Blocks
      - vdd vss vref trim7..trim0 vtrim vmid
      - ``ladder_switch`` driving ``ladder_array``
    * - ``ladder_array``
-     - generated xschem
+     - generated xschem, drawn
      - vref vss leg7..leg0 vtrim vmid
      - R-2R ladder with R/3 termination and a 7:1 divider for ``vmid``
    * - ``ladder_switch``
-     - xschem
+     - xschem, drawn
      - vdd vss vref trim7..trim0 leg7..leg0
      - per bit a core inverter driving an lvt inverter supplied from ``vref``
    * - ``strongarm``
-     - xschem
+     - xschem, drawn
      - vdd vss clk inp inn cmp
      - StrongARM latch behind matched 300 kohm, 0.8 pF input filters, with buffered NOR output latch
    * - ``sar_logic``
@@ -197,7 +197,7 @@ The cycles below are counted in rising edges of ``clk`` from the first one at wh
    * - 19
      - ``done`` rises
 
-The bias starts and ``ready`` rises well within one clock cycle of ``en`` (the start-up row below), so ``done`` rises 18 to 19 clock cycles after ``en``, depending on the phase of ``clk``, which is 2.25 ms to 2.375 ms at 8 kHz. The measured calibration time is a row of the characteristics below.
+``ready`` rises once the bias has started (the start-up row below), a small part of a clock cycle after ``en``, and edge 1 is the first rising edge of ``clk`` after it. ``done`` therefore rises 18 clock cycles after edge 1, which is 2.25 ms plus up to one clock cycle plus the delay of ``ready`` after ``en``, about 2.4 ms at most at 8 kHz. In the ``top`` bench ``en`` rises 12.5 us before an edge of ``clk``. ``ready`` misses that edge at slow_cold, where the calibration time reads 2.3875 ms, 19 cycles and 12.5 us. The measured calibration time is a row of the characteristics below.
 
 Electrical characteristics
 --------------------------
@@ -500,34 +500,64 @@ The plots are drawn by ``scripts/plots.py`` from the tt runs of the CI run of co
 
    ``ladder`` bench: DNL and INL of the trim ladder over the 256 codes against the end-point line, nominal resistors. The largest step error is at the major carry of code 128.
 
-Drawn core
-----------
+Layout
+------
 
-``layout/core.tcl`` draws ``gain_network`` and ``ladder_array`` in Magic from the generated schematics. Each unit is one ``res_high_po_0p35`` from the kit's generator, folded into a snake of 22 fingers of 18.27 um, which gives an 18.91 um by 19.40 um tile inside its own guard ring and extracts as one device of l = 400.51 um. The tiles stand on a grid with an odd number of rows and columns and a ring of dummy tiles, and the devices are placed in the interleaved two-arm spiral (M. Košťál, "Area Allocation for Yield Optimization in Integrated Circuit", section 4.4). A device with an odd number of tiles first takes a zero-sum triple of sites in rows r, -r and 0. The arms of ``gain_network`` are mirror images about the centre column, which holds only dummies. In ``ladder_array`` the six single tiles are placed by impact, ``series4`` at the centre, and each must lie within 240 um of it, where a gradient of 1 % per mm moves the DNL by at most 0.01 LSB.
+Every analog leaf is drawn in Magic by a short Tcl script of its own, ``layout/CELL.tcl``, from the kit's device generators, with straps at fixed positions and no router. Each script runs in a Magic session of its own and writes the cell's ``.mag`` and the GDS under ``build/layout``, which is the file that sign-off judges and a user takes. Each prints what the cell matches and fails when a rule of the cell is broken. Extraction is capacitance only, so the scripts also print the resistance of the straps that set a ratio from their drawn length, width and the kit's sheet resistance. Each drawn cell has a configuration of its own of kind analog, with zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match against its schematic and one row on its extraction. Every bench of the amplifier simulates the extractions of all seven cells.
 
-Each net has a metal2 track in the channel below every tile row where it has terminals, and a metal3 spine that joins its tracks. Extraction is capacitance only, so the script prints the resistance of each net's tracks from their length, width and the kit's sheet resistance, and fails when an arm of ``gain_network`` reaches 100 ohm (0.1 % of R1) or the arms differ by more than 10 ohm. ``tests/test_layout.py`` recomputes every centroid from a flat extraction of the drawn cells.
-
-.. list-table:: Drawn cells, printed by ``layout/core.tcl`` and ``signoff run`` at commit a470191
+.. list-table:: Drawn cells (areas and rows from the CI run of commit RUN)
    :header-rows: 1
 
    * - Cell
-     - Inner grid
-     - Sites with dummy ring
-     - Units
      - Area (um²)
-     - Track resistance
-   * - gain_network
-     - 5 x 5
-     - 49
-     - 18
-     - 29,985
-     - 48.8 ohm arm n, 48.6 ohm arm p
-   * - ladder_array
-     - 5 x 11
-     - 91
-     - 53
-     - 72,154
-     - 81.1 ohm on ``vtrim`` at most
+     - Matching drawn
+     - Own row, worst (limit)
+   * - ``gain_network``
+     - 31,526
+     - interleaved two-arm spiral, arms mirrored about a dummy column, dummy ring
+     - R2/R1 of each arm over 30 samples: 19.950 to 20.057 (19.8 to 20.2)
+   * - ``ladder_array``
+     - 79,541
+     - interleaved spiral, single tiles placed by impact, dummy ring
+     - DNL with the legs driven from the bench over 30 samples: 0.318 LSB (0.5)
+   * - ``ota``
+     - 15,689
+     - input pair, trim pair, sinks and cascode mirror each a two-row common-centroid quad on one axis, dummies at the row ends, Cc and Rz beside the output stage
+     - phase margin into 20 pF in a feedback fixture of kit resistors at 1/21: 90.97 degrees (55)
+   * - ``strongarm``
+     - 3,404
+     - mirror image about the vertical axis, input pair as a common-centroid quad, both outputs strapped alike
+     - trip point over 30 samples: 1.217 mV (3)
+   * - ``input_switch``
+     - 1,483
+     - S_P, S_C, S_N and both replicas in one row, one orientation
+     - on-resistance of S_P less that of S_N: 0.005 ohm (50)
+   * - ``ladder_switch``
+     - 966
+     - eight equal slices in bit order on one ``vref`` rail
+     - largest leg on-resistance: 412 ohm at slow_cold (800, which is 0.1 % of 2R)
+   * - ``bias_ref``
+     - 10,810
+     - MN1 amid the eight MN2 units of a 3 x 3 array, PMOS mirror crossed in whole units
+     - bias start from ``en`` with the OTA's gate loads: 12.05 us at slow_cold (100)
+
+Resistor arrays
+~~~~~~~~~~~~~~~
+
+``layout/gain_network.tcl`` and ``layout/ladder_array.tcl`` draw the two arrays with the placement and routing of ``layout/core.tcl``. Each unit is one ``res_high_po_0p35`` from the kit's generator, folded into a snake of 22 fingers of 18.27 um, which gives an 18.91 um by 19.40 um tile inside its own guard ring and extracts as one device of l = 400.51 um. The tiles stand on a grid with an odd number of rows and columns and a ring of dummy tiles, which is as far from the inner grid at the top and bottom as the channel below the lowest row (11.60 um in ``gain_network``, 30.00 um in ``ladder_array``) and abuts it at the sides, as the inner tiles abut each other. The devices are placed in the interleaved two-arm spiral (M. Košťál, "Area Allocation for Yield Optimization in Integrated Circuit", section 4.4). A device with an odd number of tiles first takes a zero-sum triple of sites in rows r, -r and 0. The arms of ``gain_network`` are mirror images about the centre column, which holds only dummies. In ``ladder_array`` the six single tiles are placed by impact, ``series4`` at the centre, and each must lie within 240 um of it, where a gradient of 1 % per mm moves the DNL by at most 0.01 LSB.
+
+Each net has a metal2 track in the channel below every tile row where it has terminals, and a metal3 spine that joins its tracks. The script fails when an arm of ``gain_network`` reaches 100 ohm of track (0.1 % of R1) or the arms differ by more than 10 ohm. They read 48.78 ohm and 48.60 ohm. The largest track in ``ladder_array`` is 81.1 ohm on ``vtrim``. ``tests/test_layout.py`` recomputes every centroid from a flat extraction of the drawn cells.
+
+Transistor leaves
+~~~~~~~~~~~~~~~~~
+
+In ``ota`` every matched pair is split into two units a side in the schematic and drawn as a two-row quad, so that both halves share a centroid on one vertical axis. Each half of the input pair is two 32/3 fingers. The trim pair is two series units of L = 10 um a side, because two parallel fingers of half its 0.75 um width would fall under the kit's smallest width, and LVS merges only parallel devices. The sinks are two 8.5/16 units a side, and the cascode mirror two units a side on each level. A row of one device type sits in one guard ring with dummies at its ends. The script prints the centroid of each half and the strap length of each half of the input pair (190.81 um), the trim pair (56.67 um) and the mirror (147.14 um), and fails when the halves differ by more than 1 %. The output stage stands to the right with Cc, two 27 um MIM units, at its top and Rz beside it.
+
+In ``strongarm`` each input device is two parallel 10/4 fingers on the diagonals of a quad, and the whole cell, its input filters included, is a mirror image about the vertical axis. The script prints the strap lengths of ``outa`` and ``outb`` (50.31 um each), ``set`` and ``reset``, ``cmp`` and ``cmpb``, and fails when a pair differs.
+
+``input_switch`` places S_P, S_C, S_N and both replicas in one row in one orientation, with the break-before-make logic beside them. The switch resistance is in series with R1, so the script prints each switch path's strap resistance and fails when S_P's and S_N's differ by more than 10 ohm. Both read 5.13 ohm. ``ladder_switch`` places the eight bit slices in bit order under one ``vref`` rail and fails when a leg's strap and rail resistance exceed 0.02 % of 2R (160 ohm). The worst leg reads 2.52 ohm.
+
+In ``bias_ref`` MN1 sits at the centre of a 3 x 3 array with the eight units of MN2 around it, so both share a centroid, and the PMOS mirror is crossed in whole units over two rows, because half-width units moved the reference current by 4 % through the narrow-width threshold shift. The ``ready`` detectors and their filter sit beside the core, and the script fails when two detector or bias nets run side by side for more than 20 um.
 
 .. figure:: gain_network_layout.png
 
@@ -537,34 +567,73 @@ Each net has a metal2 track in the channel below every tile row where it has ter
 
    ``ladder_array``, drawn the same way.
 
-Schematic against extracted core
---------------------------------
+.. figure:: ota_layout.png
 
-The configurations of the drawn cells alone passed at commit a470191: the ratio R2/R1 of each arm lay between 19.927 and 20.036, and the DNL of the array reached at most 0.2415 LSB, both over 30 samples at tt on the extracted netlists.
+   ``ota``: the first stage's quads on the left, the output stage and the hatched MIM units of Cc on the right.
 
-The rows that call for the extracted network moved as follows when the drawn core replaced the schematic resistor cells. The mismatch samples are not the same draws in the two runs, because the extracted netlists order their instances differently and carry the dummy tiles.
+.. figure:: strongarm_layout.png
 
-.. list-table:: Schematic cells (CI run of commit 6ed7546) against the extracted core (CI run of commit db1007e)
+   ``strongarm``: the latch and its output latch at the top, the input quad in the middle and the MIM units of the input filters at the sides.
+
+.. figure:: input_switch_layout.png
+
+   ``input_switch``: S_P, S_C and S_N, the replicas, then the break-before-make logic.
+
+.. figure:: ladder_switch_layout.png
+
+   ``ladder_switch``: the eight output inverters under the ``vref`` rail and their core drivers below.
+
+.. figure:: bias_ref_layout.png
+
+   ``bias_ref``: the NMOS array at the bottom, the PMOS mirror and resistors above, the detectors and the filter's MIM on the right.
+
+Schematic against drawn leaves
+------------------------------
+
+The rows moved as follows when the five transistor leaves were drawn. Before, the arrays were extracted and the leaves simulated as schematics with estimated wire loads. The OTA was resized for noise in the same change (its sinks from 8.5/8 to 17/16), which is what moved the noise row. The mismatch samples are not the same draws in the two runs, because the extracted netlists order their devices differently.
+
+.. list-table:: Schematic leaves (CI run of commit d136ec7) against every leaf drawn and extracted (CI run of commit RUN)
    :header-rows: 1
 
    * - Row
-     - Schematic
-     - Extracted
-   * - Gain over the corners (V/V)
-     - 19.996 to 20.007
-     - 19.996 to 20.007
+     - Schematic leaves
+     - Drawn leaves
+   * - Output error after calibration, worst corner (uV)
+     - 106.6
+     - 87.2
+   * - Offset after calibration, worst corner (uV)
+     - 104.2
+     - 84.4
+   * - Supply current at tt (uA)
+     - 4.3865
+     - 4.4199
+   * - Calibration time, worst corner (ms)
+     - 2.2625
+     - 2.3875
    * - Gain over 30 samples (V/V)
-     - 19.953 to 20.068
      - 19.948 to 20.055
-   * - CMRR, worst corner (dB)
-     - 106.6
-     - 106.6
+     - 19.938 to 20.047
    * - CMRR, worst of 30 samples (dB)
-     - 73.06
      - 76.46
-   * - Ladder DNL, worst corner (LSB)
-     - 0.0294
-     - 0.0293
-   * - Ladder DNL, worst of 30 samples (LSB)
-     - 0.189
-     - 0.272
+     - 76.08
+   * - Phase margin, worst corner (degrees)
+     - 91.13
+     - 90.92
+   * - Bias start, worst corner (us)
+     - 19.4
+     - 22.6
+   * - Input noise at 1 kHz, worst corner (nV/rtHz)
+     - 442.8
+     - 304.7
+   * - Closed-loop bandwidth, worst corner (kHz)
+     - 8.96
+     - 8.48
+   * - StrongARM offset, worst corner (mV)
+     - 0.0341
+     - 0.2147
+   * - StrongARM offset, worst of 30 samples (mV)
+     - 0.971
+     - 1.216
+   * - Model's offset after calibration, worst of 30 samples at tt (uV)
+     - 148.2
+     - 161.2

@@ -155,8 +155,8 @@ The plan was reviewed before any circuit was drawn, again for the cases below ma
    * - G3
      - The second DC state of ``bias_ref`` was checked by hand on the first operating point of each deck only.
      - minor
-     - Each operating-point deck ends with a 1 ms transient from zero and prints the distance of its first operating point's ``vbn`` from it.
-     - ``dc_state_offset``, ``dc_state_gain``, ``dc_state_cmrr``, ``dc_state_transfer``, ``dc_state_stability``, ``dc_state_noise``, ``dc_state_bandwidth`` at every corner and the first three over 30 samples, each at most 100 uV (rows of the project's own)
+     - Each operating-point deck ends with a 1 ms transient from zero and prints the distance of its first operating point's ``vbn`` from it. The check found one sample at slow_cold in the second state, where every stepping method had failed and ngspice's transient fallback of 10 us had ended before ``bias_ref`` started, so the decks now set that fallback to 1 ms.
+     - ``dc_state_offset``, ``dc_state_gain``, ``dc_state_cmrr``, ``dc_state_transfer``, ``dc_state_stability``, ``dc_state_noise``, ``dc_state_bandwidth`` at every corner, the first three over 30 samples at tt, and ``dc_state_offset_corners`` over 30 samples at slow_cold and fast_hot, each at most 100 uV (rows of the project's own)
    * - G4
      - The top dummy row of both arrays abutted the last active row, while the bottom one sat a channel away.
      - minor
