@@ -126,7 +126,7 @@ The plan was reviewed before any circuit was drawn, again for the cases below ma
      - A model gain copied from the closed-loop gain bench would agree with the transistors whatever the model did.
      - minor
      - The model's gain comes from the network's ratio and the OTA's loop gain, each from its own block bench.
-     - ``model_agreement``: 0.0484 % at most over the three corners (CI run of commit d136ec7); the ``switch_length`` fault, a length slip in S_N that the network's ratio does not see, read 1.03 % at tt in a ``signoff sim`` run of a patched copy of commit 2b94833 and is caught by the faults check of every CI run
+     - ``model_agreement``: 0.0484 % at most over the three corners (CI run of commit d136ec7); the ``switch_length`` fault, a length slip in S_N that the network's ratio does not see, read 1.03 % at tt in a ``signoff sim`` run of a patched copy of commit 2b94833 and is caught by the faults check of every CI run. Since the input switches are drawn, the slip is in S_N's layout as in its schematic, so LVS still matches and the benches simulate it, and it read 0.83 % to 1.17 % over the three corners in the faults check of the CI run of commit af41394
    * - P6
      - Extraction is capacitance only, so track resistance in the gain network is in no simulation.
      - minor
