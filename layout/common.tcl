@@ -158,3 +158,16 @@ proc gate_pin {device x} {
     stack $x $y m1 m3
     return [list $x $y]
 }
+
+# source and drain stripes (x, bottom, top) and the gate contact row of a generated
+# transistor whose shapes are found and whose origin is at x y
+proc contacts {found kind x y} {
+    set stripes {}
+    foreach b [dict get $found ${kind}diffc] {
+        lassign $b x1 y1 x2 y2
+        lappend stripes [list [expr {$x + ($x1 + $x2) / 2.0}] [expr {$y + $y1}] [expr {$y + $y2}]]
+    }
+    lassign [bounds [dict get $found polycont]] x1 y1 x2 y2
+    set pad [list [expr {$x + $x1 - 0.06}] [expr {$y + $y1 - 0.03}] [expr {$x + $x2 + 0.06}] [expr {$y + $y2 + 0.03}]]
+    return [list $stripes $pad]
+}

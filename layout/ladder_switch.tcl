@@ -29,13 +29,7 @@ proc mos {model w l nf x rail pads} {
     box values [um $x] [um $y] [um $x] [um $y]
     getcell $name child 0 0
     set ring [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
-    set stripes {}
-    foreach b [dict get $found ${kind}diffc] {
-        lassign $b x1 y1 x2 y2
-        lappend stripes [list [expr {$x + ($x1 + $x2) / 2.0}] [expr {$y + $y1}] [expr {$y + $y2}]]
-    }
-    lassign [bounds [dict get $found polycont]] x1 y1 x2 y2
-    set pad [list [expr {$x + $x1 - 0.06}] [expr {$y + $y1 - 0.03}] [expr {$x + $x2 + 0.06}] [expr {$y + $y2 + 0.03}]]
+    lassign [contacts $found $kind $x $y] stripes pad
     set well {}
     if {[dict exists $found nwell]} {
         lassign [bounds [dict get $found nwell]] x1 y1 x2 y2

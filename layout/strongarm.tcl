@@ -24,13 +24,7 @@ proc mos {model w l x y pads} {
     getcell $name child 0 0
     set found [shapes $name]
     set kind [string index $model 0]
-    set stripes {}
-    foreach b [dict get $found ${kind}diffc] {
-        lassign $b x1 y1 x2 y2
-        lappend stripes [list [expr {$x + ($x1 + $x2) / 2.0}] [expr {$y + $y1}] [expr {$y + $y2}]]
-    }
-    lassign [bounds [dict get $found polycont]] x1 y1 x2 y2
-    set pad [list [expr {$x + $x1 - 0.06}] [expr {$y + $y1 - 0.03}] [expr {$x + $x2 + 0.06}] [expr {$y + $y2 + 0.03}]]
+    lassign [contacts $found $kind $x $y] stripes pad
     set channel [lindex [dict get $found [expr {$kind eq "n" ? "nmos" : "pmos"}]] 0]
     set tap [expr {$kind eq "n" ? "psubdiffcont" : "nsubdiffcont"}]
     lassign [bounds [dict get $found $tap]] x1 y1 x2 y2
