@@ -10,16 +10,12 @@ venable en_source 0 pwl(0 0 100u 0 100.01u {vdd})
 renable en_source en 1k
 xdut vdd 0 en vbp vbn ready bias_ref
 
-* the OTA's gates on vbp: four 8/4 units and two 32/1 cascodes, sources near vdd
-xload_p0 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8
-xload_p1 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8
-xload_p2 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8
-xload_p3 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8
-xload_p4 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=32
-xload_p5 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=32
-* and on vbn: the two 8.5/8 sinks
-xload_n0 0 vbn 0 0 sky130_fd_pr__nfet_01v8 L=8 W=8.5
-xload_n1 0 vbn 0 0 sky130_fd_pr__nfet_01v8 L=8 W=8.5
+* the OTA's gates on vbp: the 8/4 units of its tails, cascode bias and output source,
+* and the 32/1 cascodes of its tails; sources at vdd
+xload_p0 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 m=38
+xload_p1 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=32 m=7
+* and on vbn: the four 8.5/16 units of its sinks
+xload_n0 0 vbn 0 0 sky130_fd_pr__nfet_01v8 L=16 W=8.5 m=4
 
 .control
 set num_threads=1

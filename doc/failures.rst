@@ -105,3 +105,6 @@ Folded resistor length in extraction
 
 Rails across the ladder switches
    The first drawn ``ladder_switch`` shorted its ports to the substrate, because each output NMOS overlapped the well and ring of the PMOS above it, and its next version shorted ``vref`` to the legs and ``vdd`` to the drive nodes, because the rails were centred on the ring metal and crossed the stripe ends. Devices are now placed from the generated cells' ring heights with 1.5 um gaps, and the rails grow outward from the devices.
+
+Gate load of ``bias_ref``'s own bench
+   The first start-up bench of ``bias_ref`` alone loaded ``vbp`` with four 8/4 and two 32/1 PMOS gates and ``vbn`` with two 8.5/8 NMOS gates, while the OTA hangs 38 units of 8/4 (tails, cascode bias and the 30 units of its output source) and seven of 32/1 on ``vbp`` and, after its resize, four 8.5/16 sinks on ``vbn``. The bench read 12.05 us of start at slow_cold. With the OTA's full gate load it reads 24.5 us there, close to the 22.6 us of the whole circuit's ``startup`` bench.
