@@ -7,7 +7,7 @@
 xbias vdd 0 en vbp vbn ready bias_ref
 xswitch vdd 0 cal inp inn armp armn nodep noden trackp trackn input_switch
 xnetwork armp armn nodep noden trackp trackn vref out 0 gain_network
-xota vdd 0 en nodep sense vmid vtrim vbp vbn out ota
+xota vdd 0 en 0 nodep sense vmid vtrim vbp vbn out ota
 xdac vdd 0 vref trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vtrim vmid trim_dac
 lbreak noden sense 1e12
 cbreak sense 0 1

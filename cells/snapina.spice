@@ -5,7 +5,7 @@
 xbias vdd vss en vbp vbn ready bias_ref
 xswitch vdd vss cal inp inn armp armn nodep noden trackp trackn input_switch
 xnetwork armp armn nodep noden trackp trackn vref out vss gain_network
-xota vdd vss en nodep noden vmid vtrim vbp vbn out ota
+xota vdd vss en vss nodep noden vmid vtrim vbp vbn out ota
 xdac vdd vss vref trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vtrim vmid trim_dac
 .ends snapina_amp
 

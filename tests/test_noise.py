@@ -28,7 +28,7 @@ DECK = """\
 .include cells.spice
 .subckt amp vdd vss inp inn out
 xnet inp out vss net
-xota vdd vss en inp inn vt vt vbp vbn out ota
+xota vdd vss en vss inp inn vt vt vbp vbn out ota
 .ends amp
 .subckt net a b vss
 X0 a b vss sky130_fd_pr__res_high_po_0p35 l=400
