@@ -1,25 +1,17 @@
-* ota alone: loop gain and phase margin into 20 pF at a feedback factor of 1/21, by Tian's probe
+* ota alone: offset in both chopper phases, and loop gain and phase margin into 20 pF at a feedback factor of 1/21
+.include $ROOT/build/netlist/bias_ref.spice
+
+xota vdd 0 en ch pin nin trim trim vbp vbn ota_out ota
+xbias vdd 0 en vbp vbn ready bias_ref
+
+* the ota's inputs to the source and the feedback node in phase A, crossed in phase B, since
+* the ota's sign turns over with ch and the loop must stay negative
+rstraight_p pin inp 1m
+rstraight_n nin inn 1m
+rcrossed_p pin inn 1T
+rcrossed_n nin inp 1T
+
 * feedback of res_high_po units, 20 in series from out to inn and one from inn to ground
-xota vdd 0 en inp inn trim trim vbp vbn ota_out ota
-
-* bias from kit devices: the vbp unit of bias_ref as a diode, about 0.1 uA at tt through 8 units
-* of 1000 um to ground, and a copy of it into the vbn unit
-xunit_top m1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xunit_cascode vbp vbp m1 vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xb1 vbp b1 0 sky130_fd_pr__res_high_po_0p35 l=1000
-xb2 b1 b2 0 sky130_fd_pr__res_high_po_0p35 l=1000
-xb3 b2 b3 0 sky130_fd_pr__res_high_po_0p35 l=1000
-xb4 b3 b4 0 sky130_fd_pr__res_high_po_0p35 l=1000
-xb5 b4 b5 0 sky130_fd_pr__res_high_po_0p35 l=1000
-xb6 b5 b6 0 sky130_fd_pr__res_high_po_0p35 l=1000
-xb7 b6 b7 0 sky130_fd_pr__res_high_po_0p35 l=1000
-vsense b7 b8 0
-xb8 b8 0 0 sky130_fd_pr__res_high_po_0p35 l=1000
-xcopy_top c1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcopy_cascode vbn vbp c1 vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xsink vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* feedback units, 100 um each
 xg inn 0 0 sky130_fd_pr__res_high_po_0p35 l=100
 xf1 out f1 0 sky130_fd_pr__res_high_po_0p35 l=100
 xf2 f1 f2 0 sky130_fd_pr__res_high_po_0p35 l=100
@@ -47,43 +39,151 @@ vprobe ota_out out dc 0 ac 0
 iprobe 0 out dc 0 ac 0
 cload out 0 20p
 
-* supply, enable through 1k, input near ground as the gain network sets it, trim pair balanced
+* supply, enable and ch through 1k, input near ground as the gain network sets it, trim pair balanced
 vsupply vdd 0 {vdd}
 venable en_source 0 {vdd}
 renable en_source en 1k
+vch ch_source 0 0
+rch ch_source ch 1k
 vin in_source 0 0.04286
 rin in_source inp 10
 vtrim trim 0 0.1125
+
+.csparam vhi={vdd}
 
 .control
 set num_threads=1
 set numdgt=10
 
-* out near 0.3, 0.9 and 1.5 V
-foreach level 0.01429 0.04286 0.07143
-  alter vin dc = $level
-  op
-  let out_v = v(out)
-  let bias_ua = 1e6*i(vsense)
-  print out_v bias_ua
-  alter vprobe ac = 1
-  alter iprobe ac = 0
-  ac dec 20 1e-3 100e6
-  set injection = $curplot
-  alter vprobe ac = 0
-  alter iprobe ac = 1
-  ac dec 20 1e-3 100e6
-  let voltage_loop = -{$injection}.ota_out/{$injection}.out
-  let current_loop = i(vprobe)/(i(vprobe) + 1)
-  let loop = (voltage_loop*current_loop - 1)/(voltage_loop + current_loop + 2)
-  let loop_db = db(loop)
-  let loop_deg = 180*cph(loop)/pi
-  meas ac loop_gain_db find loop_db at=1e-3
-  meas ac crossover when loop_db=0
-  meas ac phase_at_crossover find loop_deg at=crossover
-  let pm_deg = 180 + phase_at_crossover
-  let crossover_khz = crossover/1000
-  print crossover_khz pm_deg
+* the offsets are a few uV on nodes near 1 V, so the node tolerance is tightened
+option reltol=1e-6 vntol=1e-10
+
+* an operating point that stepping cannot find falls back to a transient of 1 ms, long
+* enough for bias_ref to start
+optran 0 1 1 1u 1m 0
+
+op
+set firstplot = $curplot
+setplot const
+let corner_temp = {$firstplot}.@rstraight_p[temp]
+let offset_a = vector(3)
+let offset_b = vector(3)
+
+* out near 0.3, 0.9 and 1.5 V, phase A then phase B
+let levels = vector(3)
+let levels[0] = 0.01429
+let levels[1] = 0.04286
+let levels[2] = 0.07143
+let phase = 0
+while phase < 2
+  if phase = 0
+    alter vch dc = 0
+    alter rstraight_p = 1m
+    alter rstraight_n = 1m
+    alter rcrossed_p = 1T
+    alter rcrossed_n = 1T
+  else
+    alter vch dc = $&vhi
+    alter rstraight_p = 1T
+    alter rstraight_n = 1T
+    alter rcrossed_p = 1m
+    alter rcrossed_n = 1m
+  end
+  let index = 0
+  while index < 3
+    alter vin dc = const.levels[index]
+    op
+    let out_v = v(out)
+    let bias_ua = -1e6*i(vsupply)
+    let offset_uv = 1e6*(v(inp) - v(inn))
+    let oa_ob_mv = 1e3*(v(xota.oa) - v(xota.ob))
+    print out_v bias_ua offset_uv oa_ob_mv
+    if const.phase = 0
+      let const.offset_a[const.index] = offset_uv
+    else
+      let const.offset_b[const.index] = offset_uv
+    end
+
+    alter vprobe ac = 1
+    alter iprobe ac = 0
+    ac dec 20 1e-3 100e6
+    set injection = $curplot
+    alter vprobe ac = 0
+    alter iprobe ac = 1
+    ac dec 20 1e-3 100e6
+    let voltage_loop = -{$injection}.ota_out/{$injection}.out
+    let current_loop = i(vprobe)/(i(vprobe) + 1)
+    let loop = (voltage_loop*current_loop - 1)/(voltage_loop + current_loop + 2)
+    let loop_db = db(loop)
+    let loop_deg = 180*cph(loop)/pi
+    meas ac loop_gain_db find loop_db at=1e-3
+    meas ac crossover when loop_db=0
+    meas ac phase_at_crossover find loop_deg at=crossover
+    let pm_deg = 180 + phase_at_crossover
+    let crossover_khz = crossover/1000
+    print crossover_khz pm_deg
+    setplot const
+    let index = index + 1
+  end
+  let phase = phase + 1
 end
+
+* R is what does not turn over with ch: half the sum of the two offsets, each taken as
+* source less feedback node
+setplot const
+let index = 0
+while index < 3
+  let r_uv = (offset_a[index] + offset_b[index])/2
+  let c_uv = (offset_a[index] - offset_b[index])/2
+  let r_magnitude_uv = abs(r_uv)
+  print r_uv c_uv r_magnitude_uv
+  let index = index + 1
+end
+
+* the same at -40 C and 85 C, operating points only
+foreach celsius -40 85
+  option temp=$celsius
+  let phase = 0
+  while phase < 2
+    if phase = 0
+      alter vch dc = 0
+      alter rstraight_p = 1m
+      alter rstraight_n = 1m
+      alter rcrossed_p = 1T
+      alter rcrossed_n = 1T
+    else
+      alter vch dc = $&vhi
+      alter rstraight_p = 1T
+      alter rstraight_n = 1T
+      alter rcrossed_p = 1m
+      alter rcrossed_n = 1m
+    end
+    let index = 0
+    while index < 3
+      alter vin dc = const.levels[index]
+      op
+      let offset_uv = 1e6*(v(inp) - v(inn))
+      let oa_ob_mv = 1e3*(v(xota.oa) - v(xota.ob))
+      print offset_uv oa_ob_mv
+      if const.phase = 0
+        let const.offset_a[const.index] = offset_uv
+      else
+        let const.offset_b[const.index] = offset_uv
+      end
+      setplot const
+      let index = index + 1
+    end
+    let phase = phase + 1
+  end
+  let index = 0
+  while index < 3
+    let r_temp_uv = (offset_a[index] + offset_b[index])/2
+    let r_temp_magnitude_uv = abs(r_temp_uv)
+    let temp_c = $celsius
+    print temp_c r_temp_uv r_temp_magnitude_uv
+    let index = index + 1
+  end
+end
+option temp=$&corner_temp
 .endc
 .end

@@ -89,22 +89,33 @@ def groups(devices, subcircuits, cell="ota"):
         raise MeasureError(f"expected one instance of {cell}, found {len(owners)}")
     owner = owners.pop()
     parent = owner.rsplit(".", 1)[0] + "." if "." in owner else ""
-    found = {"pair": [], "sinks": [], "mirror": [], "trim": [], "resistors": []}
+    transistors = []
     for path, master, nets, name, _ in devices:
-        if "__res_" in master and path.startswith(parent):
-            found["resistors"].append(path)
         if name != cell or "fet_" not in master:
             continue
         if len(nets) != 4:
             raise MeasureError(f"{path} has {len(nets)} terminals")
-        gate = nets[1]
+        transistors.append((path, master, nets))
+
+    # the fold nodes are the pair's drains; the mirror's gate net is the one that a pmos
+    # diode sets, which keeps the second stage and the switches out of both groups
+    folds = {nets[0] for _, _, nets in transistors if nets[1] in ("inp", "inn")}
+    diodes = {nets[0] for _, master, nets in transistors
+              if "pfet_" in master and nets[0] == nets[1] and nets[0] not in ports}
+
+    found = {"pair": [], "sinks": [], "mirror": [], "trim": [], "resistors": []}
+    for path, master, _, _, _ in devices:
+        if "__res_" in master and path.startswith(parent):
+            found["resistors"].append(path)
+    for path, master, nets in transistors:
+        drain, gate = nets[0], nets[1]
         if gate in ("inp", "inn"):
             found["pair"].append(path)
         elif gate in ("trimp", "trimn"):
             found["trim"].append(path)
-        elif "nfet_" in master and gate == "vbn":
+        elif "nfet_" in master and gate == "vbn" and drain in folds:
             found["sinks"].append(path)
-        elif "pfet_" in master and gate not in ports:
+        elif "pfet_" in master and gate in diodes:
             found["mirror"].append(path)
     for group in ("pair", "sinks", "mirror", "trim"):
         if len(found[group]) < 2:

@@ -8,18 +8,21 @@ from measure.runlog import MeasureError
 # an OTA as an extraction names it: numbered devices, the schematic's ports
 OTA = """\
 * ota, extracted by Magic
-.subckt ota vdd vss en inp inn trimp trimn vbp vbn out
+.subckt ota vdd vss en ch inp inn trimp trimn vbp vbn out
 X0 fa inn tail tail sky130_fd_pr__pfet_01v8 w=32 l=3
 X1 fb inp tail tail sky130_fd_pr__pfet_01v8 w=32 l=3
 X2 fa vbn vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=16
 X3 fb vbn vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=16
-X4 ya oa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8
+X4 ta oa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8
 X5 oa oa ya vdd sky130_fd_pr__pfet_01v8 w=4 l=1
 X6 q1 trimn ttail vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=10
 X7 q2 trimp ttail vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=10
-X8 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
+X8 yo ob vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8
 X9 z ob vss sky130_fd_pr__res_high_po_0p35 l=20
 X10 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8
+X11 out vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8
+X12 ya gsp ta vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5
+X13 fa gsn sa vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
 .ends ota
 """
 
