@@ -27,8 +27,8 @@ PERIODS = {"00", "01", "10", "11"}
 # tau over the clock period at 8 kHz, which gives out 7.4 tau to settle in a cycle
 SETTLING = 17.0 / 125.0
 
-# clock rising edges from the first of a search to the rise of done, after en (18) or a restart (17)
-SEARCH_CYCLES = 18
+# clock rising edges from the first of a search to the rise of done, after en or a restart
+SEARCH_CYCLES = 17
 
 
 def load(path):

@@ -72,10 +72,13 @@ module sar_logic (
   end
 
   // search, two cycles per bit
-  // phase is high during the second cycle of a bit, whose closing edge registers cmp
+  // phase is high during the second cycle of a bit, whose closing edge registers cmp. The reset
+  // presets it, so bit 7 is decided in the first cycle after the release, because its trial code
+  // is held through the reset and out settles there while the bias starts. A restart sets that
+  // code on its own edge, so phase starts low there and bit 7 keeps both cycles.
   always_ff @(posedge clk or negedge run_n) begin
     if (!run_n) begin
-      phase <= 1'b0;
+      phase <= 1'b1;
       index <= 3'd7;
       trim  <= 8'b1000_0000;
       cal   <= 1'b1;

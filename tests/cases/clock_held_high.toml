@@ -17,4 +17,4 @@ hold_cycles = [10, 13]
 
 [expect]
 code = 138
-done_cycles = [19]
+done_cycles = [18]

@@ -17,4 +17,4 @@ hold_cycles = [8, 11]
 
 [expect]
 code = 87
-done_cycles = [19]
+done_cycles = [18]

@@ -21,6 +21,6 @@ drift_mv = -2.9
 
 [expect]
 code = 115
-done_cycles = [19, 44]
+done_cycles = [18, 44]
 done_falls = [27]
 codes = [138, 115]

@@ -15,4 +15,4 @@ ready_us = [60, 1000, 1410]
 
 [expect]
 code = 61
-done_cycles = [30]
+done_cycles = [29]

@@ -18,6 +18,6 @@ period = "01"
 
 [expect]
 code = 66
-done_cycles = [19, 1041, 2065]
+done_cycles = [18, 1041, 2065]
 done_falls = [1024, 2048]
 codes = [66, 66, 66]

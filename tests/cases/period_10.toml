@@ -1,7 +1,7 @@
 about = "period 10 requests a search after 8192 cycles"
 
 # a 1 MHz clock keeps the count of 8192 cycles to 8.3 ms of simulated time; tau is scaled with it.
-# The release at 60 us precedes cycle 61, so done rises on 79 and the request restarts the search
+# The release at 60 us precedes cycle 61, so done rises on 78 and the request restarts the search
 # on 61 + 8191
 
 [model]
@@ -21,6 +21,6 @@ clock_us = 1.0
 
 [expect]
 code = 163
-done_cycles = [79, 8269]
+done_cycles = [78, 8269]
 done_falls = [8252]
 codes = [163, 163]

@@ -1,7 +1,7 @@
 about = "period 11 requests a search after 65536 cycles"
 
 # a 1 MHz clock keeps the count of 65536 cycles to 66 ms of simulated time; tau is scaled with it.
-# The release at 60 us precedes cycle 61, so done rises on 79 and the request restarts the search
+# The release at 60 us precedes cycle 61, so done rises on 78 and the request restarts the search
 # on 61 + 65535
 
 [model]
@@ -21,6 +21,6 @@ clock_us = 1.0
 
 [expect]
 code = 30
-done_cycles = [79, 65613]
+done_cycles = [78, 65613]
 done_falls = [65596]
 codes = [30, 30]

@@ -15,4 +15,4 @@ ready_us = [60]
 
 [expect]
 code = 168
-done_cycles = [19]
+done_cycles = [18]

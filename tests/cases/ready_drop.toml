@@ -15,4 +15,4 @@ ready_us = [60, 1000, 1100]
 
 [expect]
 code = 194
-done_cycles = [28]
+done_cycles = [27]

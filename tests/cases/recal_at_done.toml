@@ -1,6 +1,6 @@
 about = "a recal edge reaches the logic on the edge on which done rises, so the search restarts on the next edge"
 
-# recal rises before cycle 17, so the synchronised edge is sampled on cycle 19 while done is still low
+# recal rises before cycle 16, so the synchronised edge is sampled on cycle 18 while done is still low
 
 [model]
 gain = 20.0
@@ -14,10 +14,10 @@ trip_mv = 0.2
 stop_us = 4900
 en_us = [50]
 ready_us = [60]
-recal_us = [2000, 2400]
+recal_us = [1900, 2300]
 
 [expect]
 code = 124
-done_cycles = [19, 37]
-done_falls = [20]
+done_cycles = [18, 36]
+done_falls = [19]
 codes = [124, 124]

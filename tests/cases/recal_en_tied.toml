@@ -1,7 +1,7 @@
 about = "en tied high through the supply ramp and recal high before ready, so exactly one search"
 
-# the release at 60 us precedes cycle 1, so done rises on 19, and a level of recal taken as an edge
-# would restart the search on 20
+# the release at 60 us precedes cycle 1, so done rises on 18, and a level of recal taken as an edge
+# would restart the search on 19
 
 [model]
 gain = 20.0
@@ -20,6 +20,6 @@ recal_us = [30]
 
 [expect]
 code = 149
-done_cycles = [19]
+done_cycles = [18]
 done_falls = []
 codes = [149]

@@ -19,6 +19,6 @@ recal_us = [3000, 5600]
 
 [expect]
 code = 205
-done_cycles = [19, 44]
+done_cycles = [18, 44]
 done_falls = [27]
 codes = [205, 205]

@@ -1,7 +1,7 @@
 about = "recal rises in the search, so a second search follows the first"
 
 # the edge reaches the logic on cycle 11, is held while done is low, and restarts the search on
-# cycle 20, after done rose on 19; done rises again 17 cycles later
+# cycle 19, after done rose on 18; done rises again 17 cycles later
 
 [model]
 gain = 20.0
@@ -19,6 +19,6 @@ recal_us = [1000, 1300]
 
 [expect]
 code = 101
-done_cycles = [19, 37]
-done_falls = [20]
+done_cycles = [18, 36]
+done_falls = [19]
 codes = [101, 101]

@@ -20,6 +20,6 @@ period = "01"
 
 [expect]
 code = 135
-done_cycles = [19, 1041]
+done_cycles = [18, 1041]
 done_falls = [1024]
 codes = [135, 135]
