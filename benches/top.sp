@@ -41,7 +41,7 @@ cload out 0 20p
 .control
 set num_threads=1
 set numdgt=10
-save v(out) v(vref) v(done) v(en) v(clk) v(xdut.latch_clk) i(vsupply) v(xdut.trim7) v(xdut.trim6) v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
+save v(out) v(vref) v(done) v(en) v(clk) v(xdut.ready) v(xdut.latch_clk) i(vsupply) v(xdut.trim7) v(xdut.trim6) v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
 tran 0.5u 6.1m 0 2u
 wrdata top_wave.dat v(out) v(vref) v(done) v(en)
 
@@ -59,6 +59,12 @@ meas tran supply_avg avg i(vsupply) from=3.35m to=3.6m
 let cal_time_ms = 1000*(done_rise - en_rise)
 let idd_ua = -1e6*supply_avg
 print cal_time_ms idd_ua out_done vref_done out_neg vref_neg out_zero vref_zero
+
+* settling at code 1000_0000 from the rise of ready to the first decision
+meas tran ready_rise when v(xdut.ready)=0.8 rise=1
+meas tran latch_rise when v(xdut.latch_clk)=0.8 rise=1
+let ready_latch_us = 1e6*(latch_rise - ready_rise)
+print ready_latch_us
 
 let vin_recal = 0.025
 print vin_recal

@@ -49,6 +49,7 @@ def recalibration(rows, supply, applied):
     if not clock:
         raise MeasureError("no rising edge of clk while done is low")
     pulses = [time for time in edges(times, wave["latch_clk"], level, 1) if restart < time < again]
+    settle = pulses[0] - restart if pulses else None
 
     first = held(times, wave["code"], rises[0])
     final = held(times, wave["code"], again)
@@ -60,6 +61,7 @@ def recalibration(rows, supply, applied):
         "recal_final_code": final,
         "recal_shift": final - first,
         "recal_low": again - restart,
+        "recal_settle": settle,
         "recal_error": swing / GAIN - applied,
     }
 
@@ -88,6 +90,8 @@ def main():
     print(f"recal_pulses = {figures['recal_pulses']}")
     print(f"recal_shift_lsb = {abs(figures['recal_shift'])}")
     print(f"recal_low_ms = {figures['recal_low'] * 1e3:.4f}")
+    if figures["recal_settle"] is not None:
+        print(f"recal_settle_us = {figures['recal_settle'] * 1e6:.2f}")
     print(f"recal_error_uv = {abs(figures['recal_error']) * 1e6:.1f}")
 
 

@@ -47,6 +47,7 @@ def test_known_restart():
     assert figures["recal_final_code"] == 130
     assert figures["recal_shift"] == -1
     assert figures["recal_low"] == pytest.approx(17 * PERIOD, abs=2 * STEP)
+    assert figures["recal_settle"] == pytest.approx(1.5 * PERIOD, abs=2 * STEP)
     assert figures["recal_error"] == pytest.approx(100e-6, rel=1e-6)
 
 
@@ -67,7 +68,18 @@ def test_code_is_read_after_the_restart_and_before_the_first_trial():
 
 
 def test_restart_without_decisions_counts_no_pulse():
-    assert recal.recalibration(run(pulses=0), SUPPLY, APPLIED)["recal_pulses"] == 0
+    figures = recal.recalibration(run(pulses=0), SUPPLY, APPLIED)
+    assert figures["recal_pulses"] == 0
+    assert figures["recal_settle"] is None
+
+
+def test_bit_7_decided_one_cycle_after_the_restart_is_seen():
+    restart = rising_edge(31)
+    latch = [(rising_edge(3) + 1.5 * PERIOD, rising_edge(5))]
+    latch += [(restart + 0.5 * PERIOD + 2 * bit * PERIOD, restart + (1.5 + 2 * bit) * PERIOD) for bit in range(8)]
+    figures = recal.recalibration(run(latch=latch), SUPPLY, APPLIED)
+    assert figures["recal_settle"] == pytest.approx(0.5 * PERIOD, abs=2 * STEP)
+    assert figures["recal_pulses"] == 8
 
 
 def test_latch_clocked_every_cycle_is_counted():
