@@ -182,7 +182,7 @@ While ``en`` is low the bias is off, ``out`` is not driven, and the logic is hel
 
 In calibration both input arms are tied to ``inn``, so ``out`` = vref + 21 (Vos - Vtrim). A higher code lowers ``out``, so a bit is kept while ``out`` is above ``vref``. After the last bit ``cal`` falls, the input switches connect ``inp`` again, and ``done`` rises one cycle later, once ``out`` has settled. The code then holds until ``en`` falls, and a new rising edge of ``en`` starts a new calibration.
 
-The cycles below are counted in rising edges of ``clk`` from the first one at which ``en`` and ``ready`` are both high. The StrongARM latch fires on the falling edge in the middle of the second cycle of each bit.
+The cycles below are counted in rising edges of ``clk`` from the first one at which ``en`` and ``ready`` are both high. Bit 7 is decided in the first cycle after the release of the reset, because its trial code is set all through the reset and ``out`` settles at it while the bias starts. Every other bit takes two cycles, and the StrongARM latch fires on the falling edge in the middle of the second.
 
 .. list-table:: Calibration sequence
    :header-rows: 1
@@ -192,19 +192,17 @@ The cycles below are counted in rising edges of ``clk`` from the first one at wh
    * - 1
      - first stage of the reset synchroniser set
    * - 2
-     - reset released, bit 7 on trial (trim = 1000_0000, ``cal`` high)
+     - reset released with bit 7 on trial (trim = 1000_0000, ``cal`` high), ``latch_clk`` rises at the following falling edge
    * - 3
-     - second cycle of bit 7 begins, ``latch_clk`` rises at the following falling edge
-   * - 4
      - bit 7 registered from ``cmp``, bit 6 set on trial
-   * - 6, 8, 10, 12, 14, 16
+   * - 5, 7, 9, 11, 13, 15
      - bits 6 to 1 registered in the same way, each setting the next bit on trial
-   * - 18
+   * - 17
      - bit 0 registered, ``cal`` falls and ``latch_clk`` stays low
-   * - 19
+   * - 18
      - ``done`` rises
 
-``ready`` rises once the bias has started (the start-up row below), a small part of a clock cycle after ``en``, and edge 1 is the first rising edge of ``clk`` after it. ``done`` therefore rises 18 clock cycles after edge 1, which is 2.25 ms plus up to one clock cycle plus the delay of ``ready`` after ``en``, about 2.4 ms at most at 8 kHz. In the ``top`` bench ``en`` rises 12.5 us before an edge of ``clk``. ``ready`` misses that edge at slow_cold, where the calibration time reads 2.3875 ms, 19 cycles and 12.5 us. The measured calibration time is a row of the characteristics below.
+``ready`` rises once the bias has started (the start-up row below), a small part of a clock cycle after ``en``, and edge 1 is the first rising edge of ``clk`` after it. ``done`` therefore rises 17 clock cycles after edge 1, which is 2.125 ms plus up to one clock cycle plus the delay of ``ready`` after ``en``, about 2.28 ms at most at 8 kHz. ``out`` has about 1.5 clock cycles (187.5 us) at least from the rise of ``ready`` to the first decision, and the ``top`` bench prints that time at every corner against 7 time constants of the closed loop at the bandwidth of slow_cold (125 us). In the ``top`` bench ``en`` rises 12.5 us before an edge of ``clk``. ``ready`` misses that edge at slow_cold, so the calibration time there is 18 cycles and 12.5 us (2.2625 ms), against 17 cycles and 12.5 us (2.1375 ms) at tt and fast_hot. The measured calibration time is a row of the characteristics below. Those come from the CI run of commit 9486feb, whose sequence spent two cycles on bit 7 after the release and so took one cycle more at every corner.
 
 Recalibration
 ~~~~~~~~~~~~~
@@ -230,7 +228,7 @@ A calibration holds at the temperature where it ran, and the offset moves with t
      - every 2^16 cycles
      - 8.19 s
 
-The counter runs from the release of the reset, so the first request of a period comes on its 2^n-th rising edge of ``clk`` after the release and the next ones every 2^n edges after that. A rising edge of ``recal`` is taken on the second rising edge of ``clk`` after it, and ``recal`` may then stay high for any number of cycles. On that edge ``done`` falls, ``cal`` rises, the trim code returns to 1000_0000 and the sequence of the table above runs from its edge 2, so ``done`` rises again 17 cycles (2.125 ms at 8 kHz) after it fell. The ADC must drop the samples taken in between.
+The counter runs from the release of the reset, so the first request of a period comes on its 2^n-th rising edge of ``clk`` after the release and the next ones every 2^n edges after that. A rising edge of ``recal`` is taken on the second rising edge of ``clk`` after it, and ``recal`` may then stay high for any number of cycles. On that edge ``done`` falls, ``cal`` rises and the trim code returns to 1000_0000. ``out`` must settle at that code before the first decision, so bit 7 keeps both of its cycles here and the sequence of the table above runs from its edge 2 on the next rising edge. ``done`` therefore rises again 17 cycles (2.125 ms at 8 kHz) after it fell, and the latch first fires 1.5 cycles after the restart edge. The ADC must drop the samples taken in between.
 
 A request that arrives while ``done`` is low, in a search or during the cycle in which ``done`` rises, is held and served once, on the first rising edge of ``clk`` at which ``done`` is high. A ``recal`` edge and a count in the same cycle make one request. While ``en`` or ``ready`` is low the synchroniser, the edge register, the held request and the counter are held in reset, and the synchroniser is preset, so a ``recal`` that is already high when the reset is released is not an edge. A part whose ``en`` and ``recal`` are both tied high through the supply ramp therefore makes exactly one calibration.
 
