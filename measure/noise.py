@@ -97,11 +97,13 @@ def groups(devices, subcircuits, cell="ota"):
             raise MeasureError(f"{path} has {len(nets)} terminals")
         transistors.append((path, master, nets))
 
-    # the fold nodes are the pair's drains; the mirror's gate net is the one that a pmos
-    # diode sets, which keeps the second stage and the switches out of both groups
+    # the fold nodes are the pair's drains, and the mirror's gate net is a first-stage output,
+    # which both a pmos and an nmos cascode drive (neither source a port); of the devices on
+    # such a net only the mirror's drain no port, so the second stage stays out
     folds = {nets[0] for _, _, nets in transistors if nets[1] in ("inp", "inn")}
-    diodes = {nets[0] for _, master, nets in transistors
-              if "pfet_" in master and nets[0] == nets[1] and nets[0] not in ports}
+    driven = {kind: {nets[0] for _, master, nets in transistors
+                     if f"{kind}fet_" in master and nets[2] not in ports} for kind in "np"}
+    cascoded = driven["n"] & driven["p"]
 
     found = {"pair": [], "sinks": [], "mirror": [], "trim": [], "resistors": []}
     for path, master, _, _, _ in devices:
@@ -115,7 +117,7 @@ def groups(devices, subcircuits, cell="ota"):
             found["trim"].append(path)
         elif "nfet_" in master and gate == "vbn" and drain in folds:
             found["sinks"].append(path)
-        elif "pfet_" in master and gate in diodes:
+        elif "pfet_" in master and gate in cascoded and gate not in ports and drain not in ports:
             found["mirror"].append(path)
     for group in ("pair", "sinks", "mirror", "trim"):
         if len(found[group]) < 2:

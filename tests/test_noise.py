@@ -23,6 +23,10 @@ X10 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8
 X11 out vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8
 X12 ya gsp ta vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5
 X13 fa gsn sa vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
+X14 oa vcn sa vss sky130_fd_pr__nfet_01v8 w=64 l=4
+X15 gxp ch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X16 gxp chd nr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+X17 ta gxp yb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5
 .ends ota
 """
 
