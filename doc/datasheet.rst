@@ -48,8 +48,8 @@ Blocks
      - beta multiplier in weak inversion with start-up leg, current and supply detectors
    * - ``ota``
      - xschem, drawn
-     - vdd vss en inp inn trimp trimn vbp vbn out
-     - folded-cascode first stage with the trim pair on a mirrored tail, Miller-compensated second stage
+     - vdd vss en ch inp inn trimp trimn vbp vbn out
+     - folded-cascode first stage with the trim pair on a mirrored tail, fold and mirror choppers on ``ch``, Miller-compensated PMOS second stage
    * - ``input_switch``
      - xschem, drawn
      - vdd vss cal inp inn armp armn nodep noden trackp trackn
@@ -80,6 +80,10 @@ Blocks
      - synchronisers, SAR search and recalibration counter in sky130_fd_sc_hd cells
 
 The replica switches carry the series switch resistance into R2 in the ratio of R1 to R2, so it cancels in the gain. ``gain_network`` therefore has the two extra nodes ``trackp`` and ``trackn`` between the replicas and R2.
+
+The OTA's first stage is a PMOS pair folded into NMOS sinks, NMOS cascodes and a PMOS cascode mirror, all in weak inversion. Two sets of switches can cross its halves: four NMOS switches exchange the fold nodes ``fa`` and ``fb`` between the NMOS cascodes, and four PMOS switches exchange the mirror's top units between its cascodes at ``ya`` and ``yb``. Their gates come from ``ch`` through make-before-break logic inside the cell, so no fold or mirror node floats at an edge. With ``ch`` high the OTA's sign turns over, and the offsets of the pair, the sinks, the mirror's top units and the trim pair turn over with it. In ``snapina`` ``ch`` is tied to ``vss``, so the amplifier runs with the switches straight.
+
+What stays outside the switches is R, the OTA's offset that does not turn over. The second stage is 24 copies of the mirror's 2/8 top unit at the same current per copy, so that at balance ``ob`` sits at the level of the mirror's diode side ``oa`` at every corner and temperature, and the first stage carries no current difference to hold it away. The devices outside the switches (the cascodes of both kinds and the second stage) are sized so that their mismatch moves R by little: the PMOS cascodes keep the top units 0.3 V or more in saturation, and the NMOS cascodes are 64/4 on fold nodes near 0.25 V. The OTA's own fixture measures the offset with ``ch`` low and with ``ch`` high, returning its feedback to the other input while ``ch`` is high, and R is half the sum of the two. R and V(oa) - V(ob) are given under the OTA's own rows in the results table of the README.
 
 Pins
 ----

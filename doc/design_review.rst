@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, again for the cases below marked R, and a third time, with the landed netlists, layouts and a shipped GDS, for the cases marked G and Q. Each finding that held is listed with the run or test that covers it. Runs named "crossing" are block runs at the corners that the specification's ranges allow beyond the three sign-off corners. They are not part of CI. ``make crossings`` runs them and writes their table into ``doc/crossings.rst``, and a case that failed there is kept as a row of ``signoff/crossings.toml``.
+The plan was reviewed before any circuit was drawn, again for the cases below marked R, a third time, with the landed netlists, layouts and a shipped GDS, for the cases marked G and Q, and once more for the chopper mode, for the cases marked C. Each finding that held is listed with the run or test that covers it. Runs named "crossing" are block runs at the corners that the specification's ranges allow beyond the three sign-off corners. They are not part of CI. ``make crossings`` runs them and writes their table into ``doc/crossings.rst``, and a case that failed there is kept as a row of ``signoff/crossings.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ The plan was reviewed before any circuit was drawn, again for the cases below ma
    * - L3
      - ``done`` on the edge where cal falls hands the ADC an ``out`` that is still slewing 0.5 V with a 17 us time constant.
      - serious
-     - ``done`` rises one clock cycle (7 time constants) after cal falls. The worst calibration time is 19 cycles, 2.375 ms.
+     - ``done`` rises one clock cycle (7 time constants) after cal falls. Bit 7 is decided in the first cycle after the release, because its trial code is set all through reset, so the worst calibration time is 18 cycles, 2.25 ms, from the first edge of ``clk``.
      - ``top`` reads ``out`` at the rising edge of ``done`` with +25 mV applied
    * - L4
      - With ``en`` tied high through the supply ramp the logic powers up in an unknown state.
@@ -192,3 +192,28 @@ The plan was reviewed before any circuit was drawn, again for the cases below ma
      - minor
      - ``layout/input_switch.tcl`` prints each switch path's strap resistance and fails when S_P's and S_N's differ by more than 10 ohm, and ``layout/ladder_switch.tcl`` fails when a leg's strap exceeds 0.02 % of 2R (160 ohm).
      - the scripts' prints (``make layout``): S_P and S_N 5.13 ohm each, the worst leg 2.52 ohm
+   * - C1
+     - The return switches of the chopper mode pass 0.9 V on ``vref`` at slow_cold, where plain gates would add about 100 kohm to R2.
+     - serious
+     - lvt gates sized at 0.9 V, 1.62 V and -40 C, at most 1 kohm at ``vref`` and over the output swing.
+     - not built yet
+   * - C2
+     - The OTA's systematic offset lies outside every switch, so chopping leaves it: ``ob`` sat at the NMOS second stage's Vgs and ``oa`` one PMOS Vsg under ``vdd``, and the OTA's fixture read +54, -50 and +112 uV of offset at tt, slow_cold and fast_hot.
+     - serious
+     - The second stage is 24 copies of the mirror's 2/8 top unit at its current per copy, with a sink of 18 ``vbn`` units, so ``ob`` sits at ``oa``'s level at balance. The mirror is a true cascode on its own bias ``vcp`` and the NMOS cascodes are 64/4 on fold nodes near 0.25 V, because the cascodes lie outside both choppers.
+     - ``fixture_r``, ``fixture_r_temperature`` and ``fixture_r_mismatch`` of the OTA's own configuration (R at most 10 uV), which print V(oa) - V(ob) beside each offset
+   * - C3
+     - The 20 uV line of the chopped offset had no budget, and 50 ohm of each input-switch difference gives 21 uV alone.
+     - serious
+     - A budget line, the sum of the switch differences held to 20 ohm, and the capacitance of ``ch`` into ``nodep`` and ``noden`` within 1 fF of each other.
+     - not built yet
+   * - C4
+     - The ripple line of 10 mV counted half an LSB of calibrated residual, while the offset budget gives 15.9 mV.
+     - serious
+     - 20 mV peak to peak at the calibration temperature, printed at -40 C and 85 C with the code held, and the chopped gain over ±30 mV.
+     - not built yet
+   * - C5
+     - The chopped noise estimate must fold the flicker at the odd harmonics of 4 kHz, and the OTA's fixture with ``ch`` high and its feedback on the same input measures a loop with positive feedback.
+     - minor
+     - The estimate folds the spectrum with ``ch`` low and says that it is an estimate. The fixture returns its feedback to the other input while ``ch`` is high.
+     - ``fixture_phase_margin`` with ``ch`` low and high, and the fixture's R rows; the noise estimate is not built yet

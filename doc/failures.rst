@@ -111,3 +111,9 @@ Gate load of ``bias_ref``'s own bench
 
 CI time after the recalibration logic
    The recalibration synchroniser, the held request and the 16-bit period counter took the synthesised logic from 58 to 140 kit cells, 749 to 1,732 transistors. Every bench that simulates the logic slowed by two to three times, because each time point evaluates every device and ngspice's subcircuit expansion grows with the square of the number of kit transistors (19 s for 40 flip-flops with inverters, 92 s for 80 and 362 s for 160 in a plain deck). In the CI run of commit 5abb782 ``top`` took 842 s to 895 s against 238 s to 261 s before, ``startup`` 176 s to 343 s, and ``ramp`` 1,119 s. In that run ``signoff`` started the benches in the order of the rows that name them, locked rows first, so ``ramp`` started 16 minutes in, behind the samples, and CI took 38 min 4 s against its 30. The counter cannot be smaller than 16 flip-flops, and the 10 ms ramp stays. The supply-ramp case now has a configuration of its own, ``signoff/supply_ramp.toml``, which ``make check`` starts at once on one core beside ``snapina`` on all but two. In the CI run of commit 00feeff ``ramp`` ran from the start and took 1,174 s, and CI took 27 min 44 s. The run of commit 36cdd53 took 29 min 38 s, so the margin to the 30 minutes is thin while the logic keeps its size.
+
+Self-cascode mirror outside the mirror chopper
+   The first OTA for chopping kept the self-cascode PMOS mirror (2/8 under 4/1, both gates on ``oa``) and crossed only the top units at ``ya`` and ``yb``. Its nominal R was 1 to 6 uV, but over 30 samples at tt R spread with a sigma of 71 uV and reached 195 uV (fixture on the schematic, ``signoff sim signoff/ota.toml fixture --samples 30 --schematic``), because in a self-cascode the lower device works in triode and the 4/1 devices outside the chopper set its current. The mirror is now a true cascode, with the cascodes' gates on ``vcp`` and the top units 0.3 V or more in saturation, and the second stage is copies of the top unit alone. R's sigma fell to 23 uV.
+
+Fold nodes too low for the cascodes' mismatch
+   A sweep of a 1 mV gate shift over every device of the OTA, on the schematic at tt, found that R moved 21.9 uV per mV of the NMOS cascodes MC1 and MC2 (16/2) and under 0.2 uV per mV of any other device outside the choppers. The cascodes lie outside the fold chopper, and a shift of their Vgs moves the fold node against the sinks, which at 0.16 V of Vds had 56 nS each against the pair's 4.3 uS. The cascode bias is now two ``vbp`` units into a 0.42/16 diode, which lifts the fold nodes to about 0.25 V (7.5 uV per mV), and the cascodes are 64/4 for a quarter of the mismatch. Over 30 samples at tt R now has a sigma of 3.2 uV and reaches 9.1 uV on the schematic.

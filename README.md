@@ -20,6 +20,10 @@ snapina is a self-calibrating current-sense amplifier for the low-side shunt of 
 
 Every analog leaf is drawn: `bias_ref`, `ota`, `input_switch`, `strongarm` and `ladder_switch` with the kit's transistors, and `gain_network` and `ladder_array` as arrays of res_high_po units. Each is written by its own Magic script under `layout/` and signed off alone (DRC, LVS and a row of its own), and every bench of the amplifier simulates the extractions of all seven. `trim_dac` and `snapina` are SPICE levels above the leaves, and `sar_logic` is synthesised to the kit's standard cells. The leaves are not yet assembled into one macro.
 
+The OTA is ready for the chopper mode. Its fold and mirror nodes can be crossed by two switch sets on a port `ch`, which `snapina` ties to `vss`, so every row below is met with the switches straight. Its second stage is built of copies of the mirror's top unit, so that the first stage's output sits at its mirror's level at balance and the OTA's offset that no switch reaches, R, is a few microvolts. The nominal raw offset at mid-code of the `offset` bench, whose largest part was the old OTA's systematic offset, reads:
+
+TABLE_OFFSET
+
 | Pin | Direction | Function |
 |---|---|---|
 | `vdd`, `vss` | supply | 1.62 V to 1.98 V core supply and ground |
@@ -190,7 +194,7 @@ for cell in gain_network ladder_array ota strongarm input_switch ladder_switch b
 |---|---|---|
 | `gain_network` | interleaved two-arm spiral, arms mirrored, dummy ring | ratio R2/R1 of each arm over 30 samples (locked) |
 | `ladder_array` | interleaved spiral, single tiles by impact, dummy ring | DNL with the legs driven from the bench over 30 samples (locked) |
-| `ota` | input pair, trim pair, sinks and cascode mirror each as a two-row common-centroid quad on one axis, dummies at the row ends, Cc and Rz beside the output stage | phase margin into 20 pF in a feedback fixture of kit resistors at 1/21 |
+| `ota` | input pair, trim pair, sinks and cascode mirror each as a two-row common-centroid quad on one axis, dummies at the row ends, each chopper set a mirror image about its pair's axis, `ch` logic on tracks that cross no fold or mirror node, Cc and Rz beside the output stage | phase margin into 20 pF in a feedback fixture of kit resistors at 1/21 biased by `bias_ref`'s schematic, with `ch` low and high; R, half the sum of the offsets in the two phases, at most 10 uV at every corner, at -40 C and 85 C and over 30 samples |
 | `strongarm` | mirror image about the vertical axis, input pair as a common-centroid quad | trip point over 30 samples |
 | `input_switch` | S_P, S_C, S_N and the replicas in one row, one orientation | on-resistance of S_P less that of S_N |
 | `ladder_switch` | eight equal slices in bit order on one `vref` rail | largest leg on-resistance |
