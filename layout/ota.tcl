@@ -1,63 +1,91 @@
 source [file join [file dirname [info script]] common.tcl]
 
-set ports {vdd vss en inp inn trimp trimn vbp vbn out}
+set ports {vdd vss en ch inp inn trimp trimn vbp vbn out}
 
 set n sky130_fd_pr__nfet_01v8
 set p sky130_fd_pr__pfet_01v8
 set q sky130_fd_pr__pfet_01v8_lvt
 
-# rows from the top: name, the ring centred on the axis (-1 for rings from the block's left edge), rings;
+# rows from the top: name, the ring centred on the axis (-1 for rings from the block's left edge), rings,
+# and "above" for a row whose gate contacts and gate tracks lie above its diffusion;
 # a ring is its body net and its devices from the left: name, device, w, l, fingers, drain, gate,
 # source, 1 for a mirror image; a dummy D has every terminal on its ring's net
 set first_stage [subst {
-    {mirror_1 0 {{vdd {{D $p 1 8 1} {ML1A $p 1 8 1 ya oa vdd 0} {ML2A $p 4 1 1 oa oa ya 0}
-                       {ML4A $p 4 1 1 ob oa yb 1} {ML3A $p 1 8 1 yb oa vdd 1} {D $p 1 8 1}}}}}
-    {mirror_2 0 {{vdd {{D $p 1 8 1} {ML3B $p 1 8 1 yb oa vdd 0} {ML4B $p 4 1 1 ob oa yb 0}
-                       {ML2B $p 4 1 1 oa oa ya 1} {ML1B $p 1 8 1 ya oa vdd 1} {D $p 1 8 1}}}}}
+    {logic_n 0 {{vss {{MI1N $n 0.42 1 1 chb ch vss 0} {MI2N $n 0.42 1 1 chd chb vss 0}
+                      {MNR1N $n 0.42 0.15 1 gxp ch vss 0} {MNR2N $n 0.42 0.15 1 gxp chd vss 1}
+                      {MI3N $n 0.42 0.15 1 gxn gxp vss 0} {MND1N $n 0.42 0.15 1 gsn ch nd 1}
+                      {MND2N $n 0.42 0.15 1 nd chd vss 1} {MI4N $n 0.42 0.15 1 gsp gsn vss 0}}}}}
+    {logic_p 0 {{vdd {{MI1P $p 0.42 1 1 chb ch vdd 0} {MI2P $p 0.42 1 1 chd chb vdd 0}
+                      {MNR1P $p 0.42 0.15 1 nr ch vdd 0} {MNR2P $p 0.42 0.15 1 gxp chd nr 0}
+                      {MI3P $p 0.42 0.15 1 gxn gxp vdd 0} {MND1P $p 0.42 0.15 1 gsn ch vdd 1}
+                      {MND2P $p 0.42 0.15 1 gsn chd vdd 0} {MI4P $p 0.42 0.15 1 gsp gsn vdd 0}}}}}
+    {mirror_chopper 0 {{vdd {{D $p 2 0.5 1} {MYA $p 2 0.5 1 ya gsp ta 0} {MYD $p 2 0.5 1 ya gxp tb 1}
+                             {MYC $p 2 0.5 1 yb gxp ta 0} {MYB $p 2 0.5 1 yb gsp tb 1} {D $p 2 0.5 1}}}} above}
+    {mirror_1 0 {{vdd {{D $p 2 8 1} {ML1A $p 2 8 1 ta oa vdd 0} {ML2A $p 4 1 1 oa oa ya 0}
+                       {ML4A $p 4 1 1 ob oa yb 1} {ML3A $p 2 8 1 tb oa vdd 1} {D $p 2 8 1}}}}}
+    {mirror_2 1 {{vdd {{MDISA $p 0.42 4 1 oa vdd vdd 0}}}
+                 {vdd {{D $p 2 8 1} {ML3B $p 2 8 1 tb oa vdd 0} {ML4B $p 4 1 1 ob oa yb 0}
+                       {ML2B $p 4 1 1 oa oa ya 1} {ML1B $p 2 8 1 ta oa vdd 1} {D $p 2 8 1}}}
+                 {vdd {{MDIS $p 0.42 4 1 ob en vdd 1}}}}}
     {trim_1 0 {{vdd {{D $q 0.75 10 1} {MQ1A $q 0.75 10 1 q1 trimn ttail 1}
                      {MQ2A $q 0.75 10 1 q2 trimp ttail 0} {D $q 0.75 10 1}}}}}
     {trim_2 0 {{vdd {{D $q 0.75 10 1} {MQ2B $q 0.75 10 1 fb trimp q2 0}
                      {MQ1B $q 0.75 10 1 fa trimn q1 1} {D $q 0.75 10 1}}}}}
-    {input_1 1 {{vdd {{MT2 $p 32 1 5 tail vbp x1 0}}}
+    {input_1 1 {{vdd {{MT2A $p 32 1 1 tail vbp x1 0} {MT2B $p 32 1 1 tail vbp x1 1} {MT2C $p 32 1 1 tail vbp x1 0}
+                      {MT2D $p 32 1 1 tail vbp x1 1} {MT2E $p 32 1 1 tail vbp x1 0}}}
                 {tail {{D $p 32 3 1} {MP1A $p 32 3 1 fa inn tail 1} {MP2A $p 32 3 1 fb inp tail 0} {D $p 32 3 1}}}
-                {vdd {{MTT2 $p 32 1 2 ttail vbp x2 0}}}}}
-    {input_2 1 {{vdd {{MT1 $p 8 4 5 x1 vbp vdd 0}}}
+                {vdd {{MTT2A $p 32 1 1 ttail vbp x2 0} {MTT2B $p 32 1 1 ttail vbp x2 1}}}}}
+    {input_2 1 {{vdd {{MT1A $p 8 4 1 x1 vbp vdd 0} {MT1B $p 8 4 1 x1 vbp vdd 1} {MT1C $p 8 4 1 x1 vbp vdd 0}
+                      {MCB $p 8 4 1 vcn vbp vdd 1}}}
                 {tail {{D $p 32 3 1} {MP2B $p 32 3 1 fb inp tail 1} {MP1B $p 32 3 1 fa inn tail 0} {D $p 32 3 1}}}
-                {vdd {{MTT1 $p 8 4 2 x2 vbp vdd 0} {MCB $p 8 4 1 vcn vbp vdd 0} {MEP $p 0.42 1 1 enb en vdd 0}}}}}
-    {cascode 0 {{vss {{D $n 16 2 1} {MC1 $n 16 2 1 oa vcn fa 0} {MC2 $n 16 2 1 ob vcn fb 1} {D $n 16 2 1}}}
+                {vdd {{MT1D $p 8 4 1 x1 vbp vdd 0} {MT1E $p 8 4 1 x1 vbp vdd 1} {MTT1A $p 8 4 1 x2 vbp vdd 0}
+                      {MTT1B $p 8 4 1 x2 vbp vdd 1}}}}}
+    {cascode 0 {{vss {{D $n 16 2 1} {MC1 $n 16 2 1 oa vcn sa 0} {MC2 $n 16 2 1 ob vcn sb 1} {D $n 16 2 1}}}
                 {vss {{MCD $n 0.5 8 1 vcn vcn vss 0}}}}}
     {sinks_1 0 {{vss {{D $n 8.5 16 1} {MS1A $n 8.5 16 1 fa vbn vss 0} {MS2A $n 8.5 16 1 fb vbn vss 1} {D $n 8.5 16 1}}}}}
     {sinks_2 0 {{vss {{D $n 8.5 16 1} {MS2B $n 8.5 16 1 fb vbn vss 0} {MS1B $n 8.5 16 1 fa vbn vss 1} {D $n 8.5 16 1}}}}}
-}]
-set output_stage [subst {
-    {enable -1 {{vss {{MEN $n 0.42 1 1 enb en vss 0} {MDIS $n 0.42 1 1 ob enb vss 0} {MO1 $n 10 1 8 out ob vss 0}}}}}
-    {source_1 -1 {{vdd {{MO2A $p 8 4 6 out vbp vdd 0}}}}}
-    {source_2 -1 {{vdd {{MO2B $p 8 4 6 out vbp vdd 0}}}}}
-    {source_3 -1 {{vdd {{MO2C $p 8 4 6 out vbp vdd 0}}}}}
-    {source_4 -1 {{vdd {{MO2D $p 8 4 6 out vbp vdd 0}}}}}
-    {source_5 -1 {{vdd {{MO2E $p 8 4 6 out vbp vdd 0}}}}}
+    {fold_chopper 0 {{vss {{D $n 1 0.5 1} {MFC $n 1 0.5 1 sa gxn fb 0} {MFA $n 1 0.5 1 sa gsn fa 1}
+                           {MFB $n 1 0.5 1 sb gsn fb 0} {MFD $n 1 0.5 1 sb gxn fa 1} {D $n 1 0.5 1}}}}}
 }]
 
-# metal3 lanes in um: from the axis (first), from the first stage's right edge (edge),
-# from the output stage's left edge (output). A pair's lanes are mirror images, each on the side
-# where its net's track does not cross the axis in the row that sets its length (the lower quad
-# row for gates, the upper one for stubbed drains), so that both halves come out equally long.
-set lanes {
-    {first tail 0} {first vbn 0} {first fa 3} {first fb -3} {first oa -5} {first ob 5}
-    {first ya -7} {first yb 7} {first q1 -7} {first q2 7} {first inn 7} {first inp -7}
-    {first trimn 9} {first trimp -9} {first ttail -11} {first ttail 11} {first vcn -12.5}
-    {first vcn 12.5} {first x1 -14} {first x2 14} {first vbp -16.5}
-    {edge vdd 0.8} {edge vss 0.8} {edge vbp 2.0} {edge en 3.2} {edge enb 4.4}
-    {output vss 0.6} {output ob 1.8} {output out 3.0} {output vdd 4.2} {output vbp 5.4}
-    {output en 6.6} {output enb 7.8}
+# second stage: 24 stacks of the mirror's units, three to a row in one well, and 18 sink copies
+set output_stage {}
+for {set row 0} {$row < 8} {incr row} {
+    set devices {}
+    for {set i [expr {3 * $row + 1}]} {$i <= 3 * $row + 3} {incr i} {
+        lappend devices [list MOT$i $p 2 8 1 yo ob vdd 0] [list MOC$i $p 4 1 1 out ob yo 0]
+    }
+    lappend output_stage [list stack_[expr {$row + 1}] -1 [list [list vdd $devices]]]
 }
-set pairs {{fa fb} {oa ob} {ya yb} {q1 q2} {inn inp} {trimn trimp}}
+foreach letters {{A B C D} {E F G H} {I J K L} {M N O} {P Q R}} {
+    lappend output_stage [list sink_[lindex $letters 0] -1 [list [list vss [lmap letter $letters {
+        list MO2$letter $n 2 8 1 out vbn vss 0 }]]]]
+}
+
+# metal3 lanes in um: from the axis (first), left of the first stage's left edge (left), from its
+# right edge (edge), from the output stage's left edge (output). A pair's lanes are mirror images, each
+# on the side where its net's track does not cross the axis in the row that sets its length (the lower
+# quad row for gates, the upper one for stubbed drains), so that both halves come out equally long.
+# The chopper gates leave their rows on the side away from every fold and mirror node: gsp and gxp
+# upwards to the logic, gsn and gxn along the bottom and up the left edge.
+set lanes {
+    {first tail 0} {first vbn 0} {first sa -1.5} {first sb 1.5} {first fa 3} {first fb -3}
+    {first oa -5} {first ob 5} {first ya -7} {first yb 7} {first q1 -7} {first q2 7} {first inn 7}
+    {first inp -7} {first trimn 9} {first trimp -9} {first ta -10} {first tb 10} {first ttail -11}
+    {first ttail 11} {first vcn -12.5} {first vcn 12.5} {first x1 -14} {first x2 14} {first vbp -16.5}
+    {first ch -5.5} {first chb -3.5} {first chd -1.5} {first gxp 1.5} {first gsp 3.5}
+    {left gsn 1.0} {left gxn 2.2}
+    {edge vss 0.8} {edge vdd 2.0} {edge en 3.2} {edge vbn 4.4}
+    {output vss 0.6} {output ob 1.8} {output out 3.0} {output vdd 4.2} {output vbn 5.4} {output yo 6.6}
+}
+set pairs {{fa fb} {sa sb} {oa ob} {ta tb} {ya yb} {q1 q2} {inn inp} {trimn trimp}}
 
 # metal4 links from a net's first-stage lane to its output-stage lane, at its track in a row
-set links {{vdd input_2} {vbp input_2} {en input_2} {enb input_2} {ob cascode} {vss sinks_2}}
+set links {{vdd input_2} {ob mirror_2} {vss sinks_2} {vbn sinks_2}}
 
 # track order in a row
-set net_order {vdd vss tail ttail fa fb oa ob ya yb q1 q2 x1 x2 vcn inn inp trimn trimp vbn vbp en enb out}
+set net_order {vdd vss tail ttail fa fb sa sb oa ob ta tb ya yb q1 q2 x1 x2 vcn inn inp trimn trimp
+               vbn vbp en yo out ch chb chd nr nd gxp gxn gsp gsn}
 
 # halves of every matched pair, by device name, and their straps as net or net.kind
 set matched {
@@ -70,8 +98,17 @@ set matched {
 set halves {
     {input_pair {fa inn} {fb inp}}
     {trim_pair {q1 trimn} {q2 trimp}}
-    {mirror {ya oa.sd oa.lane} {yb ob.sd ob.lane}}
+    {mirror {ya ta oa.sd oa.lane} {yb tb ob.sd ob.lane}}
+    {fold {sa} {sb}}
 }
+
+# switch pairs that must be mirror images about the axis, and the nets that may not meet their gates' nets
+set switches {
+    {fold_chopper {MFA MFB} {MFC MFD}}
+    {mirror_chopper {MYA MYB} {MYD MYC}}
+}
+set gate_logic {ch chb chd nr nd gsn gxn gsp gxp}
+set chopped_nodes {fa fb sa sb ta tb ya yb oa ob}
 
 set gap 0.5
 set ring_margin 0.55
@@ -97,16 +134,16 @@ proc mag_rects {def layers} {
 
 # one generated cell for each distinct device, with its bounding box and terminals
 set defs [dict create]
-proc device_def {device w l fingers} {
+proc device_def {device w l fingers {side below}} {
     global defs
-    set key "$device $w $l $fingers"
+    set key "$device $w $l $fingers $side"
     if {[dict exists $defs $key]} { return [dict get $defs $key] }
     load ota_scratch -silent
     box values 0 0 0 0
     switch -glob $device {
         *res_* { set params [dict create l $l guard 1 viagl 100] }
         *cap_* { set params [dict create w $w l $l] }
-        default { set params [dict create w $w l $l nf $fingers guard 0 topc 0 botc 1] }
+        default { set params [dict create w $w l $l nf $fingers guard 0 topc [expr {$side eq "above"}] botc [expr {$side ne "above"}]] }
     }
     magic::gencell sky130::$device unit {*}[dict merge [sky130::${device}_defaults] $params]
     set def [instance list celldef unit]
@@ -134,6 +171,7 @@ proc device_def {device w l fingers} {
             dict set info columns $columns
             dict set info gates $gates
             dict set info bottom [expr {[lindex $columns 0 1] - 0.06}]
+            dict set info top [expr {[lindex $columns 0 3] + 0.06}]
         }
     }
     dict set defs $key $info
@@ -151,12 +189,15 @@ proc via34 {x y} { square m3 $x $y 0.3; square m4 $x $y 0.3; contact_box via3 $x
 # a horizontal or vertical strap, counted in its net's length of that kind
 proc strap {layer net kind x1 y1 x2 y2 width} {
     global straps
+    global wires
     set half [expr {$width / 2.0}]
     if {$x1 == $x2} {
-        paint_box $layer [expr {$x1 - $half}] $y1 [expr {$x2 + $half}] $y2
+        set shape [list [expr {$x1 - $half}] [expr {min($y1, $y2)}] [expr {$x2 + $half}] [expr {max($y1, $y2)}]]
     } else {
-        paint_box $layer $x1 [expr {$y1 - $half}] $x2 [expr {$y2 + $half}]
+        set shape [list [expr {min($x1, $x2)}] [expr {$y1 - $half}] [expr {max($x1, $x2)}] [expr {$y2 + $half}]]
     }
+    paint_box $layer {*}$shape
+    lappend wires [list $net $layer {*}$shape]
     dict set straps $net.$kind [expr {abs($x2 - $x1) + abs($y2 - $y1) + \
         ([dict exists $straps $net.$kind] ? [dict get $straps $net.$kind] : 0)}]
 }
@@ -169,7 +210,7 @@ proc block_lanes {block} {
 # places one row's rings side by side; device x and the ring edges in um
 proc place_row {row axis} {
     global gap ring_margin ring_gap
-    lassign $row name centre rings
+    lassign $row name centre rings side
     set widths {}
     set placed {}
     foreach ring $rings {
@@ -181,7 +222,7 @@ proc place_row {row axis} {
             lassign $entry device_name device w l fingers drain gate source mirrored
             if {$device_name eq "D"} { lassign [list $net $net $net 0] drain gate source mirrored }
             if {[string match *pfet* $device]} { set well nwell }
-            set info [device_def $device $w $l $fingers]
+            set info [device_def $device $w $l $fingers [expr {$side eq "above" ? "above" : "below"}]]
             lassign [dict get $info bbox] left - right
             lappend items [list $device_name $info [expr {$x - $left}] $drain $gate $source $mirrored $w]
             set x [expr {$x + $right - $left + $gap}]
@@ -203,8 +244,10 @@ proc place_row {row axis} {
     return $rings
 }
 
-# source and drain columns with ties on the ring's sides, and gates, heights from the diffusion's bottom
-proc row_terminals {rings} {
+# source and drain columns with ties on the ring's sides, and gates, heights from the diffusion's
+# edge on the gate side (side is its base, the bottom or the top); every device's nets are kept
+proc row_terminals {rings side} {
+    global device_nets
     set columns {}
     set gates {}
     foreach ring $rings {
@@ -212,18 +255,21 @@ proc row_terminals {rings} {
         lappend columns [list $ring_net $left 0 0 tie] [list $ring_net $right 0 0 tie]
         foreach item $devices {
             lassign $item device_name info ox drain gate source mirrored
-            set bottom [dict get $info bottom]
+            set base [dict get $info $side]
             set index $mirrored
+            set nets {}
             foreach column [dict get $info columns] {
                 lassign $column x1 y1 x2 y2
-                lappend columns [list [expr {[incr index] % 2 ? $source : $drain}] [expr {$ox + ($x1 + $x2) / 2}] \
-                                     [expr {$y1 - 0.06 - $bottom}] [expr {$y2 + 0.06 - $bottom}] column]
+                lappend nets [expr {[incr index] % 2 ? $source : $drain}]
+                lappend columns [list [lindex $nets end] [expr {$ox + ($x1 + $x2) / 2}] \
+                                     [expr {$y1 - 0.06 - $base}] [expr {$y2 + 0.06 - $base}] column]
             }
             if {$device_name eq "D"} continue
+            dict set device_nets $device_name [list $gate $nets]
             lassign [dict get $info gates] first
             lassign [lindex [dict get $info gates] end] - - x2
             lappend gates [list $gate [expr {$ox + ([lindex $first 0] + $x2) / 2}] \
-                               [expr {([lindex $first 1] + [lindex $first 3]) / 2 - $bottom}]]
+                               [expr {([lindex $first 1] + [lindex $first 3]) / 2 - $base}]]
         }
     }
     return [list $columns $gates]
@@ -275,39 +321,43 @@ proc pack_tracks {terminals lanes} {
     return [list $tracks [llength $slots]]
 }
 
-# draws a block's rows downwards from top: rings, devices, tracks and their vias
+# draws a block's rows downwards from top: rings, devices, tracks and their vias; a row with its
+# gates above is the mirror image in y of one with its gates below
 proc draw_block {block rows axis top} {
     global pitch ring_margin ring_gap centre stops track_y
     set lanes [block_lanes $block]
     set previous {}
     foreach row $rows {
-        set name [lindex $row 0]
+        lassign $row name - - above
+        set s [expr {$above eq "above" ? -1 : 1}]
+        set side [expr {$s > 0 ? "bottom" : "top"}]
         set rings [place_row $row $axis]
-        lassign [row_terminals $rings] columns gates
+        lassign [row_terminals $rings $side] columns gates
         lassign [pack_tracks $columns $lanes] sd_tracks sd_count
         lassign [pack_tracks $gates $lanes] gate_tracks gate_count
 
-        # gate tracks under the diffusion's bottom edge, source and drain tracks from 0.6 um above it
-        set low [expr {-0.32 - $pitch * max($gate_count, 1) - 0.6}]
-        set tracks_high [expr {0.6 + $pitch * ($sd_count - 1) + 0.6}]
-        set heights [lmap ring $rings {
-            tcl::mathfunc::max $tracks_high {*}[lmap item [lindex $ring 4] { expr {[lindex $item 7] + $ring_margin} }]
+        # gate tracks outside the diffusion's gate-side edge, source and drain tracks from 0.6 um inside it
+        set outside [expr {0.32 + $pitch * max($gate_count, 1) + 0.6}]
+        set tracks_inside [expr {0.6 + $pitch * ($sd_count - 1) + 0.6}]
+        set depths [lmap ring $rings {
+            tcl::mathfunc::max $tracks_inside {*}[lmap item [lindex $ring 4] { expr {[lindex $item 7] + $ring_margin} }]
         }]
-        set high [tcl::mathfunc::max {*}$heights]
+        set inside [tcl::mathfunc::max {*}$depths]
         set nets [lmap ring $rings { lindex $ring 0 }]
         if {$previous ne "" && $nets ne $previous} { set top [expr {$top - $ring_gap}] }
         set previous $nets
-        set db [expr {$top - $high}]
+        set edge [expr {$top - ($s > 0 ? $inside : $outside)}]
 
-        # a ring far lower than its row keeps its own height; dummies get every terminal on their ring
-        foreach ring $rings height $heights {
+        # a ring far shallower than its row keeps its own depth; dummies get every terminal on their ring
+        foreach ring $rings depth $depths {
             lassign $ring ring_net well left right_edge devices
-            if {$high - $height < 2 * $ring_gap} { set height $high }
-            box values [um $left] [um [expr {$db + $low}]] [um $right_edge] [um [expr {$db + $height}]]
+            if {$inside - $depth < 2 * $ring_gap} { set depth $inside }
+            lassign [lsort -real [list [expr {$edge - $s * $outside}] [expr {$edge + $s * $depth}]]] y1 y2
+            box values [um $left] [um $y1] [um $right_edge] [um $y2]
             if {$well eq "nwell"} { sky130::nwell_draw } else { sky130::subconn_guard_draw }
             foreach item $devices {
                 lassign $item device_name info ox
-                set oy [expr {$db - [dict get $info bottom]}]
+                set oy [expr {$edge - [dict get $info $side]}]
                 box values [um $ox] [um $oy] [um $ox] [um $oy]
                 getcell [dict get $info def] child 0 0
                 dict set centre $device_name [list $ox $oy]
@@ -318,8 +368,9 @@ proc draw_block {block rows axis top} {
                 lassign [lindex [dict get $info columns] 0] cx1
                 lassign [lindex [dict get $info columns] end] - - cx2
                 paint_box m1 [expr {$ox + $cx1 - 0.03}] [expr {$oy + $gy1 - 0.03}] [expr {$ox + $cx2 + 0.03}] [expr {$oy + $gy2 + 0.03}]
+                set far [expr {$s > 0 ? $oy + $gy1 - 0.03 : $oy + $gy2 + 0.03}]
                 foreach cx [list $cx1 [expr {$cx2 - 0.17}]] {
-                    paint_box m1 [expr {$ox + $cx - 0.03}] [expr {$oy + $gy1 - 0.03}] [expr {$ox + $cx + 0.2}] [expr {$db + 0.1}]
+                    paint_box m1 [expr {$ox + $cx - 0.03}] $far [expr {$ox + $cx + 0.2}] [expr {$edge + $s * 0.1}]
                 }
             }
         }
@@ -329,7 +380,7 @@ proc draw_block {block rows axis top} {
             set tag [expr {$block eq "first" ? $kind : "out"}]
             foreach track $tracks {
                 lassign $track net a b slot
-                set y [expr {$kind eq "sd" ? $db + 0.6 + $pitch * $slot : $db - 0.32 - $pitch * ($slot + 1)}]
+                set y [expr {$kind eq "sd" ? $edge + $s * (0.6 + $pitch * $slot) : $edge - $s * (0.32 + $pitch * ($slot + 1))}]
                 strap m2 $net $tag $a $y $b $y 0.46
                 paint_box m2 [expr {$a - 0.25}] [expr {$y - 0.23}] [expr {$b + 0.25}] [expr {$y + 0.23}]
                 dict set track_y "$net $name" $y
@@ -337,36 +388,46 @@ proc draw_block {block rows axis top} {
                     if {[lindex $lane 0] eq $net} { dict lappend stops "$block $lane" [list $y via] }
                 }
                 foreach terminal [lsearch -all -inline -index 0 $terminals $net] {
-                    lassign $terminal - x end column_top type
+                    lassign $terminal - x low high type
                     if {$kind eq "gate"} {
-                        strap m1 $net $tag $x $y $x [expr {$db + $end}] 0.23
+                        strap m1 $net $tag $x $y $x [expr {$edge + $low}] 0.23
+                        via12 $x $y
                     } elseif {$type eq "tie"} {
                         contact_box mcon $x $y 0.17 0.17
-                    } elseif {$y > $db + $column_top - 0.1} {
-                        strap m1 $net $tag $x [expr {$db + $column_top - 0.1}] $x $y 0.23
+                        via12 $x $y
+                    } else {
+                        lassign [lsort -real [list [expr {$edge + $low}] [expr {$edge + $high}]]] bottom_end top_end
+                        if {$y > $top_end - 0.1} {
+                            strap m1 $net $tag $x [expr {$top_end - 0.1}] $x $y 0.23
+                        } elseif {$y < $bottom_end + 0.1} {
+                            strap m1 $net $tag $x [expr {$bottom_end + 0.1}] $x $y 0.23
+                        }
+                        via1_at $x $y y
                     }
-                    via12 $x $y
                 }
             }
         }
-        set top [expr {$db + $low}]
+        set top [expr {$edge - ($s > 0 ? $outside : $inside)}]
     }
 }
 
 proc draw_ota {} {
-    global first_stage output_stage lanes links pairs matched halves ports cap_side
-    global centre straps stops track_y resolved
-    foreach name {centre straps stops track_y} { set $name [dict create] }
+    global first_stage output_stage lanes links pairs matched halves switches gate_logic chopped_nodes ports cap_side
+    global centre straps stops track_y resolved device_nets wires
+    foreach name {centre straps stops track_y device_nets} { set $name [dict create] }
+    set wires {}
 
     start_cell ota
 
     # lanes in um, once the first stage's right edge is known
     set edge [tcl::mathfunc::max {*}[lmap row $first_stage { lindex [place_row $row 0.0] end 3 }]]
+    set left_edge [tcl::mathfunc::min {*}[lmap row $first_stage { lindex [place_row $row 0.0] 0 2 }]]
     set output_left [expr {$edge + 6.0}]
     set resolved [lmap lane $lanes {
         lassign $lane block net x
         switch $block {
             edge { list first $net [expr {$edge + $x}] }
+            left { list first $net [expr {$left_edge - $x}] }
             output { list output $net [expr {$output_left + $x}] }
             default { set lane }
         }
@@ -466,6 +527,11 @@ proc draw_ota {} {
         }
         if {$block eq "output" && $x > $output_left + 3.5 && $high > $cap_bottom - 1.0} { error "lane of $net crosses Cc or Rz" }
         lappend drawn [list $net $x $low $high]
+        if {$high - $low < 0.6} {
+            # a lane of one stop is a pad long enough for metal3's least area
+            set low [expr {$low - 0.3}]
+            set high [expr {$high + 0.3}]
+        }
         strap m3 $net [expr {$block eq "first" ? "lane" : "out"}] $x $low $x $high 0.46
         foreach point [lsort -unique $points] {
             if {[lindex $point 1] eq "via"} { via23 $x [lindex $point 0] }
@@ -475,6 +541,7 @@ proc draw_ota {} {
                 dict set label_at $net [list $x [expr {($y1 + $y2) / 2}] [expr {$y2 - $y1}]]
             }
         }
+        if {![dict exists $label_at $net]} { dict set label_at $net [list $x [expr {$low + 0.19}] 0.0] }
     }
 
     # ports in the schematic's order, other nets named too, each between two vias of a lane
@@ -528,6 +595,48 @@ proc draw_ota {} {
         puts [format "strap    %-12s %-20s %8.2f um  %-20s %8.2f um  %s" $label [join $first +] $a [join $second +] $b \
                   [expr {$ok ? "ok" : "FAIL, halves differ by more than 1 %"}]]
     }
+
+    # each switch and its partner mirror images about the axis, in place and in their terminals' nets
+    set swap [dict create]
+    foreach pair $pairs {
+        lassign $pair a b
+        dict set swap $a $b
+        dict set swap $b $a
+    }
+    foreach group $switches {
+        set label [lindex $group 0]
+        foreach pair [lrange $group 1 end] {
+            lassign $pair a b
+            lassign [dict get $centre $a] ax ay
+            lassign [dict get $centre $b] bx by
+            lassign [dict get $device_nets $a] gate nets
+            set image [list [expr {[dict exists $swap $gate] ? [dict get $swap $gate] : $gate}] \
+                           [lmap net [lreverse $nets] { expr {[dict exists $swap $net] ? [dict get $swap $net] : $net} }]]
+            set ok [expr {abs($ax + $bx) < 5e-4 && abs($ay - $by) < 5e-4 && $image eq [dict get $device_nets $b]}]
+            if {!$ok} { set failed 1 }
+            puts [format "mirror   %-14s %-4s (%8.3f, %8.3f) um  %-4s (%8.3f, %8.3f) um  %-22s %s" $label $a $ax $ay $b $bx $by \
+                      [join [dict get $device_nets $b]] [expr {$ok ? "ok" : "FAIL, not a mirror image about x = 0"}]]
+        }
+    }
+
+    # no strap of ch or its complements meets one of a fold or mirror node in plan view, on any layer
+    set logic_wires [lsearch -all -inline -regexp $wires "^([join $gate_logic |]) "]
+    set node_wires [lsearch -all -inline -regexp $wires "^([join $chopped_nodes |]) "]
+    set crossings 0
+    foreach a $logic_wires {
+        lassign $a a_net a_layer ax1 ay1 ax2 ay2
+        foreach b $node_wires {
+            lassign $b b_net b_layer bx1 by1 bx2 by2
+            if {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2} {
+                incr crossings
+                puts [format "crossing %s on %s and %s on %s at (%.2f, %.2f) um" $a_net $a_layer $b_net $b_layer \
+                          [expr {max($ax1, $bx1)}] [expr {max($ay1, $by1)}]]
+            }
+        }
+    }
+    if {$crossings > 0 || [llength $logic_wires] == 0 || [llength $node_wires] == 0} { set failed 1 }
+    puts [format "crossing %d straps of %s against %d of %s: %d crossings  %s" [llength $logic_wires] [join $gate_logic ,] \
+              [llength $node_wires] [join $chopped_nodes ,] $crossings [expr {$crossings == 0 ? "ok" : "FAIL"}]]
 
     write_cell ota
     return $failed
