@@ -70,8 +70,8 @@ foreach letters {{A B C D} {E F G H} {I J K L} {M N O} {P Q R}} {
 # upwards to the logic, gsn and gxn along the bottom and up the left edge.
 set lanes {
     {first tail 0} {first vbn 0} {first sa -1.5} {first sb 1.5} {first fa 3} {first fb -3}
-    {first oa -5} {first ob 5} {first ya -7} {first yb 7} {first q1 -7} {first q2 7} {first inn 7}
-    {first inp -7} {first trimn 9} {first trimp -9} {first ta -10} {first tb 10} {first ttail -11}
+    {first oa -5} {first ob 5} {first ya -6} {first yb 6} {first q1 -7} {first q2 7} {first inn 7}
+    {first inp -7} {first trimn 9} {first trimp -9} {first ta -4} {first tb 4} {first ttail -11}
     {first ttail 11} {first vcn -12.5} {first vcn 12.5} {first x1 -14} {first x2 14} {first vbp -16.5}
     {first ch -5.5} {first chb -3.5} {first chd -1.5} {first gxp 1.5} {first gsp 3.5}
     {left gsn 1.0} {left gxn 2.2}
