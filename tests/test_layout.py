@@ -31,12 +31,16 @@ def extract(cell, folder):
     return ext.read_text()
 
 
-def units(text):
-    """Position in um and end nodes of each resistor unit in a .ext file."""
+def micron_per_unit(text):
     scale = re.search(r"^scale \d+ \d+ (\d+)", text, re.MULTILINE)
     if not scale:
         raise ValueError("no scale line")
-    micron = int(scale.group(1)) * 1e-8
+    return int(scale.group(1)) * 1e-8
+
+
+def units(text):
+    """Position in um and end nodes of each resistor unit in a .ext file."""
+    micron = micron_per_unit(text)
     found = []
     for line in text.splitlines():
         if not line.startswith(f"device rsubckt {UNIT} "):
@@ -151,3 +155,96 @@ def test_gain_network_arms_are_mirror_images(tmp_path):
         points_n = sorted((round(-x, 2), round(y, 2)) for x, y in result[arm_n][3])
         points_p = sorted((round(x, 2), round(y, 2)) for x, y in result[arm_p][3])
         assert points_n == points_p
+
+
+# transistors of the OTA
+
+def transistors(text):
+    """Kind, gate centre and size in um, gate net and the source and drain nets of each MOS in a .ext file."""
+    micron = micron_per_unit(text)
+    found = []
+    for line in text.splitlines():
+        if not line.startswith("device msubckt "):
+            continue
+        words = line.split()
+        sizes = dict(re.findall(r" ([lw])=(\d+)", line))
+        nodes = re.findall(r'"([^"]*)"', line)
+        if len(nodes) != 4 or set(sizes) != {"l", "w"}:
+            raise ValueError(f"transistor line not understood: {line}")
+        length, width = int(sizes["l"]) * micron, int(sizes["w"]) * micron
+        found.append((words[2], int(words[3]) * micron + length / 2, int(words[4]) * micron + width / 2,
+                      round(width, 3), round(length, 3), nodes[1], frozenset(nodes[2:])))
+    if not found:
+        raise ValueError("no transistor in the extraction")
+    return found
+
+
+SWAP = {"fa": "fb", "fb": "fa", "sa": "sb", "sb": "sa", "ta": "tb", "tb": "ta", "ya": "yb", "yb": "ya"}
+
+
+def mirror_errors(found, kind, width, length, gates, axis):
+    """Offsets in um of every switch of a set from the mirror image of its partner about x = axis."""
+    switches = [t for t in found if t[0] == kind and t[3:5] == (width, length) and t[5] in gates]
+    errors = []
+    for _, x, y, _, _, gate, ends in switches:
+        image = frozenset(SWAP.get(net, net) for net in ends)
+        partners = [t for t in switches if t[5] == gate and t[6] == image]
+        if len(partners) != 1:
+            raise ValueError(f"switch on {gate} between {sorted(ends)} has {len(partners)} partners")
+        errors.append(math.hypot(x + partners[0][1] - 2 * axis, y - partners[0][2]))
+    return len(switches), max(errors)
+
+
+MOS = """scale 1000 1 500000
+device msubckt nfet 100 0 101 1 l=100 w=200 "vss" "g" 200 0 "sa" 200 0 "fa" 200 0
+device msubckt nfet -200 0 -199 1 l=100 w=200 "vss" "g" 200 0 "fb" 200 0 "sb" 200 0
+device msubckt nfet -200 400 -199 401 l=100 w=200 "vss" "g" 200 0 "fb" 200 0 "sb" 200 0
+"""
+
+
+def test_switch_mirror_from_known_text():
+    found = transistors(MOS)
+    assert found[0][1:5] == (pytest.approx(0.75), pytest.approx(0.5), 1.0, 0.5)
+    assert mirror_errors(found[:2], "nfet", 1.0, 0.5, {"g"}, 0.0) == (2, pytest.approx(0.0))
+    # the same pair off the axis, or a partner moved up, is caught
+    assert mirror_errors(found[:2], "nfet", 1.0, 0.5, {"g"}, 0.5)[1] == pytest.approx(1.0)
+    with pytest.raises(ValueError):
+        mirror_errors(found, "nfet", 1.0, 0.5, {"g"}, 0.0)
+
+
+def test_garbled_transistor_line_fails():
+    with pytest.raises(ValueError):
+        transistors('scale 1000 1 500000\ndevice msubckt nfet 0 0 1 1 l=100 w=200 "vss" "g" 200 0 "a" 0 0\n')
+    with pytest.raises(ValueError):
+        transistors("scale 1000 1 500000\n")
+
+
+def test_ota_copies_are_separate_devices(tmp_path):
+    found = transistors(extract("ota", tmp_path))
+    count = defaultdict(int)
+    for kind, _, _, width, length, gate, ends in found:
+        count[(kind.split("_")[-1], width, length, gate, ends)] += 1
+    expected = {
+        ("01v8", 8.0, 4.0, "vbp", frozenset({"x1", "vdd"})): 5,
+        ("01v8", 32.0, 1.0, "vbp", frozenset({"tail", "x1"})): 5,
+        ("01v8", 8.0, 4.0, "vbp", frozenset({"x2", "vdd"})): 2,
+        ("01v8", 32.0, 1.0, "vbp", frozenset({"ttail", "x2"})): 2,
+        ("01v8", 2.0, 8.0, "ob", frozenset({"yo", "vdd"})): 24,
+        ("01v8", 4.0, 1.0, "ob", frozenset({"out", "yo"})): 24,
+        ("01v8", 2.0, 8.0, "vbn", frozenset({"out", "vss"})): 18,
+    }
+    for key, number in expected.items():
+        assert count[key] == number, f"{key}: {count[key]} devices"
+
+
+def test_ota_chopper_switches_mirror_their_pairs(tmp_path):
+    found = transistors(extract("ota", tmp_path))
+    for switch, quad in [
+        (("sky130_fd_pr__nfet_01v8", 1.0, 0.5, {"gsn", "gxn"}), ("sky130_fd_pr__nfet_01v8", "vbn", {"fa", "fb"})),
+        (("sky130_fd_pr__pfet_01v8", 2.0, 0.5, {"gsp", "gxp"}), ("sky130_fd_pr__pfet_01v8", "oa", {"ta", "tb"})),
+    ]:
+        units = [t for t in found if t[0] == quad[0] and t[5] == quad[1] and t[6] & quad[2]]
+        assert len(units) == 4
+        axis = sum(t[1] for t in units) / len(units)
+        number, error = mirror_errors(found, *switch, axis)
+        assert number == 4 and error < 0.005, f"{sorted(switch[3])}: {number} switches, {error:.3f} um off"
