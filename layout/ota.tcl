@@ -402,6 +402,7 @@ proc draw_block {block rows axis top} {
                         } elseif {$y < $bottom_end + 0.1} {
                             strap m1 $net $tag $x [expr {$bottom_end + 0.1}] $x $y 0.23
                         }
+                        # narrow pads, since a full one breaks metal1 spacing to the next column of a logic device
                         via1_at $x $y y
                     }
                 }
