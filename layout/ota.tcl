@@ -21,11 +21,11 @@ set first_stage [subst {
                       {MND2P $p 0.42 0.15 1 gsn chd vdd 0} {MI4P $p 0.42 0.15 1 gsp gsn vdd 0}}}}}
     {mirror_chopper 0 {{vdd {{D $p 2 0.5 1} {MYA $p 2 0.5 1 ya gsp ta 0} {MYD $p 2 0.5 1 ya gxp tb 1}
                              {MYC $p 2 0.5 1 yb gxp ta 0} {MYB $p 2 0.5 1 yb gsp tb 1} {D $p 2 0.5 1}}}} above}
-    {mirror_1 0 {{vdd {{D $p 2 8 1} {ML1A $p 2 8 1 ta oa vdd 0} {ML2A $p 4 1 1 oa oa ya 0}
-                       {ML4A $p 4 1 1 ob oa yb 1} {ML3A $p 2 8 1 tb oa vdd 1} {D $p 2 8 1}}}}}
+    {mirror_1 0 {{vdd {{D $p 2 8 1} {ML1A $p 2 8 1 ta oa vdd 0} {ML2A $p 4 1 1 oa vcp ya 0}
+                       {ML4A $p 4 1 1 ob vcp yb 1} {ML3A $p 2 8 1 tb oa vdd 1} {D $p 2 8 1}}}}}
     {mirror_2 1 {{vdd {{MDISA $p 0.42 4 1 oa vdd vdd 0}}}
-                 {vdd {{D $p 2 8 1} {ML3B $p 2 8 1 tb oa vdd 0} {ML4B $p 4 1 1 ob oa yb 0}
-                       {ML2B $p 4 1 1 oa oa ya 1} {ML1B $p 2 8 1 ta oa vdd 1} {D $p 2 8 1}}}
+                 {vdd {{D $p 2 8 1} {ML3B $p 2 8 1 tb oa vdd 0} {ML4B $p 4 1 1 ob vcp yb 0}
+                       {ML2B $p 4 1 1 oa vcp ya 1} {ML1B $p 2 8 1 ta oa vdd 1} {D $p 2 8 1}}}
                  {vdd {{MDIS $p 0.42 4 1 ob en vdd 1}}}}}
     {trim_1 0 {{vdd {{D $q 0.75 10 1} {MQ1A $q 0.75 10 1 q1 trimn ttail 1}
                      {MQ2A $q 0.75 10 1 q2 trimp ttail 0} {D $q 0.75 10 1}}}}}
@@ -34,28 +34,31 @@ set first_stage [subst {
     {input_1 1 {{vdd {{MT2A $p 32 1 1 tail vbp x1 0} {MT2B $p 32 1 1 tail vbp x1 1} {MT2C $p 32 1 1 tail vbp x1 0}
                       {MT2D $p 32 1 1 tail vbp x1 1} {MT2E $p 32 1 1 tail vbp x1 0}}}
                 {tail {{D $p 32 3 1} {MP1A $p 32 3 1 fa inn tail 1} {MP2A $p 32 3 1 fb inp tail 0} {D $p 32 3 1}}}
-                {vdd {{MTT2A $p 32 1 1 ttail vbp x2 0} {MTT2B $p 32 1 1 ttail vbp x2 1}}}}}
+                {vdd {{MTT2A $p 32 1 1 ttail vbp x2 0} {MTT2B $p 32 1 1 ttail vbp x2 1}}}
+                {vdd {{MCBB $p 8 4 1 vcn vbp vdd 1}}}}}
     {input_2 1 {{vdd {{MT1A $p 8 4 1 x1 vbp vdd 0} {MT1B $p 8 4 1 x1 vbp vdd 1} {MT1C $p 8 4 1 x1 vbp vdd 0}
-                      {MCB $p 8 4 1 vcn vbp vdd 1}}}
+                      {MCBA $p 8 4 1 vcn vbp vdd 1}}}
                 {tail {{D $p 32 3 1} {MP2B $p 32 3 1 fb inp tail 1} {MP1B $p 32 3 1 fa inn tail 0} {D $p 32 3 1}}}
                 {vdd {{MT1D $p 8 4 1 x1 vbp vdd 0} {MT1E $p 8 4 1 x1 vbp vdd 1} {MTT1A $p 8 4 1 x2 vbp vdd 0}
                       {MTT1B $p 8 4 1 x2 vbp vdd 1}}}}}
-    {cascode 0 {{vss {{D $n 16 2 1} {MC1 $n 16 2 1 oa vcn sa 0} {MC2 $n 16 2 1 ob vcn sb 1} {D $n 16 2 1}}}
-                {vss {{MCD $n 0.5 8 1 vcn vcn vss 0}}}}}
+    {cascode 0 {{vss {{D $n 16 4 4} {MC1 $n 16 4 4 oa vcn sa 0} {MC2 $n 16 4 4 ob vcn sb 0} {D $n 16 4 4}}}}}
+    {bias 1 {{vdd {{MCPD $p 0.42 16 1 vcp vcp vdd 0}}}
+             {vss {{MCPSA $n 2 8 1 vcp vbn vss 0} {MCPSB $n 2 8 1 vcp vbn vss 1} {MCPSC $n 2 8 1 vcp vbn vss 0}}}
+             {vss {{MCD $n 0.42 16 1 vcn vcn vss 0}}}}}
     {sinks_1 0 {{vss {{D $n 8.5 16 1} {MS1A $n 8.5 16 1 fa vbn vss 0} {MS2A $n 8.5 16 1 fb vbn vss 1} {D $n 8.5 16 1}}}}}
     {sinks_2 0 {{vss {{D $n 8.5 16 1} {MS2B $n 8.5 16 1 fb vbn vss 0} {MS1B $n 8.5 16 1 fa vbn vss 1} {D $n 8.5 16 1}}}}}
     {fold_chopper 0 {{vss {{D $n 1 0.5 1} {MFC $n 1 0.5 1 sa gxn fb 0} {MFA $n 1 0.5 1 sa gsn fa 1}
                            {MFB $n 1 0.5 1 sb gsn fb 0} {MFD $n 1 0.5 1 sb gxn fa 1} {D $n 1 0.5 1}}}}}
 }]
 
-# second stage: 24 stacks of the mirror's units, three to a row in one well, and 18 sink copies
+# second stage: 24 copies of the mirror's lower unit, four to a row in one well, and 18 sink copies
 set output_stage {}
-for {set row 0} {$row < 8} {incr row} {
+for {set row 0} {$row < 6} {incr row} {
     set devices {}
-    for {set i [expr {3 * $row + 1}]} {$i <= 3 * $row + 3} {incr i} {
-        lappend devices [list MOT$i $p 2 8 1 yo ob vdd 0] [list MOC$i $p 4 1 1 out ob yo 0]
+    for {set i [expr {4 * $row + 1}]} {$i <= 4 * $row + 4} {incr i} {
+        lappend devices [list MOT$i $p 2 8 1 out ob vdd 0]
     }
-    lappend output_stage [list stack_[expr {$row + 1}] -1 [list [list vdd $devices]]]
+    lappend output_stage [list source_[expr {$row + 1}] -1 [list [list vdd $devices]]]
 }
 foreach letters {{A B C D} {E F G H} {I J K L} {M N O} {P Q R}} {
     lappend output_stage [list sink_[lindex $letters 0] -1 [list [list vss [lmap letter $letters {
@@ -73,10 +76,11 @@ set lanes {
     {first oa -5} {first ob 5} {first ya -6} {first yb 6} {first q1 -7} {first q2 7} {first inn 7}
     {first inp -7} {first trimn 9} {first trimp -9} {first ta -4} {first tb 4} {first ttail -11}
     {first ttail 11} {first vcn -12.5} {first vcn 12.5} {first x1 -14} {first x2 14} {first vbp -16.5}
+    {first vcp 16.5}
     {first ch -5.5} {first chb -3.5} {first chd -1.5} {first gxp 1.5} {first gsp 3.5}
     {left gsn 1.0} {left gxn 2.2}
     {edge vss 0.8} {edge vdd 2.0} {edge en 3.2} {edge vbn 4.4}
-    {output vss 0.6} {output ob 1.8} {output out 3.0} {output vdd 4.2} {output vbn 5.4} {output yo 6.6}
+    {output vss 0.6} {output ob 1.8} {output out 3.0} {output vdd 4.2} {output vbn 5.4}
 }
 set pairs {{fa fb} {sa sb} {oa ob} {ta tb} {ya yb} {q1 q2} {inn inp} {trimn trimp}}
 
@@ -85,7 +89,7 @@ set links {{vdd input_2} {ob mirror_2} {vss sinks_2} {vbn sinks_2}}
 
 # track order in a row
 set net_order {vdd vss tail ttail fa fb sa sb oa ob ta tb ya yb q1 q2 x1 x2 vcn inn inp trimn trimp
-               vbn vbp en yo out ch chb chd nr nd gxp gxn gsp gsn}
+               vbn vbp vcp en out ch chb chd nr nd gxp gxn gsp gsn}
 
 # halves of every matched pair, by device name, and their straps as net or net.kind
 set matched {
@@ -102,13 +106,14 @@ set halves {
     {fold {sa} {sb}}
 }
 
-# switch pairs that must be mirror images about the axis, and the nets that may not meet their gates' nets
+# switch pairs that must be mirror images about the axis, and the nets that may not meet their gates' nets:
+# the fold and mirror nodes and vcp, the gate of the mirror's cascodes
 set switches {
     {fold_chopper {MFA MFB} {MFC MFD}}
     {mirror_chopper {MYA MYB} {MYD MYC}}
 }
 set gate_logic {ch chb chd nr nd gsn gxn gsp gxp}
-set chopped_nodes {fa fb sa sb ta tb ya yb oa ob}
+set quiet_nets {fa fb sa sb ta tb ya yb oa ob vcp}
 
 set gap 0.5
 set ring_margin 0.55
@@ -413,7 +418,7 @@ proc draw_block {block rows axis top} {
 }
 
 proc draw_ota {} {
-    global first_stage output_stage lanes links pairs matched halves switches gate_logic chopped_nodes ports cap_side
+    global first_stage output_stage lanes links pairs matched halves switches gate_logic quiet_nets ports cap_side
     global centre straps stops track_y resolved device_nets wires
     foreach name {centre straps stops track_y device_nets} { set $name [dict create] }
     set wires {}
@@ -620,9 +625,9 @@ proc draw_ota {} {
         }
     }
 
-    # no strap of ch or its complements meets one of a fold or mirror node in plan view, on any layer
+    # no strap of ch or its complements meets one of a quiet net in plan view, on any layer
     set logic_wires [lsearch -all -inline -regexp $wires "^([join $gate_logic |]) "]
-    set node_wires [lsearch -all -inline -regexp $wires "^([join $chopped_nodes |]) "]
+    set node_wires [lsearch -all -inline -regexp $wires "^([join $quiet_nets |]) "]
     set crossings 0
     foreach a $logic_wires {
         lassign $a a_net a_layer ax1 ay1 ax2 ay2
@@ -637,7 +642,7 @@ proc draw_ota {} {
     }
     if {$crossings > 0 || [llength $logic_wires] == 0 || [llength $node_wires] == 0} { set failed 1 }
     puts [format "crossing %d straps of %s against %d of %s: %d crossings  %s" [llength $logic_wires] [join $gate_logic ,] \
-              [llength $node_wires] [join $chopped_nodes ,] $crossings [expr {$crossings == 0 ? "ok" : "FAIL"}]]
+              [llength $node_wires] [join $quiet_nets ,] $crossings [expr {$crossings == 0 ? "ok" : "FAIL"}]]
 
     write_cell ota
     return $failed
