@@ -229,9 +229,10 @@ def test_ota_copies_are_separate_devices(tmp_path):
         ("01v8", 32.0, 1.0, "vbp", frozenset({"tail", "x1"})): 5,
         ("01v8", 8.0, 4.0, "vbp", frozenset({"x2", "vdd"})): 2,
         ("01v8", 32.0, 1.0, "vbp", frozenset({"ttail", "x2"})): 2,
-        ("01v8", 2.0, 8.0, "ob", frozenset({"yo", "vdd"})): 24,
-        ("01v8", 4.0, 1.0, "ob", frozenset({"out", "yo"})): 24,
+        ("01v8", 8.0, 4.0, "vbp", frozenset({"vcn", "vdd"})): 2,
+        ("01v8", 2.0, 8.0, "ob", frozenset({"out", "vdd"})): 24,
         ("01v8", 2.0, 8.0, "vbn", frozenset({"out", "vss"})): 18,
+        ("01v8", 2.0, 8.0, "vbn", frozenset({"vcp", "vss"})): 3,
     }
     for key, number in expected.items():
         assert count[key] == number, f"{key}: {count[key]} devices"
