@@ -9,7 +9,9 @@ set q sky130_fd_pr__pfet_01v8_lvt
 # rows from the top: name, the ring centred on the axis (-1 for rings from the block's left edge), rings,
 # and "above" for a row whose gate contacts and gate tracks lie above its diffusion;
 # a ring is its body net and its devices from the left: name, device, w, l, fingers, drain, gate,
-# source, 1 for a mirror image; a dummy D has every terminal on its ring's net
+# source, 1 for a mirror image; a dummy D has every terminal on its ring's net.
+# MC1 and MC2 are four 16 um fingers, because the middle of a 32 um finger lies more than 15 um from
+# its ring's taps (LU.2). With an even number of fingers both ends are sources, so MC2 is not flipped.
 set first_stage [subst {
     {logic_n 0 {{vss {{MI1N $n 0.42 1 1 chb ch vss 0} {MI2N $n 0.42 1 1 chd chb vss 0}
                       {MNR1N $n 0.42 0.15 1 gxp ch vss 0} {MNR2N $n 0.42 0.15 1 gxp chd vss 1}
@@ -106,11 +108,12 @@ set halves {
     {fold {sa} {sb}}
 }
 
-# switch pairs that must be mirror images about the axis, and the nets that may not meet their gates' nets:
+# pairs that must be mirror images about the axis, and the nets that may not meet the switches' gate nets:
 # the fold and mirror nodes and vcp, the gate of the mirror's cascodes
-set switches {
+set images {
     {fold_chopper {MFA MFB} {MFC MFD}}
     {mirror_chopper {MYA MYB} {MYD MYC}}
+    {cascode {MC1 MC2}}
 }
 set gate_logic {ch chb chd nr nd gsn gxn gsp gxp}
 set quiet_nets {fa fb sa sb ta tb ya yb oa ob vcp}
@@ -418,7 +421,7 @@ proc draw_block {block rows axis top} {
 }
 
 proc draw_ota {} {
-    global first_stage output_stage lanes links pairs matched halves switches gate_logic quiet_nets ports cap_side
+    global first_stage output_stage lanes links pairs matched halves images gate_logic quiet_nets ports cap_side
     global centre straps stops track_y resolved device_nets wires
     foreach name {centre straps stops track_y device_nets} { set $name [dict create] }
     set wires {}
@@ -602,14 +605,14 @@ proc draw_ota {} {
                   [expr {$ok ? "ok" : "FAIL, halves differ by more than 1 %"}]]
     }
 
-    # each switch and its partner mirror images about the axis, in place and in their terminals' nets
+    # each device and its partner mirror images about the axis, in place and in their terminals' nets
     set swap [dict create]
     foreach pair $pairs {
         lassign $pair a b
         dict set swap $a $b
         dict set swap $b $a
     }
-    foreach group $switches {
+    foreach group $images {
         set label [lindex $group 0]
         foreach pair [lrange $group 1 end] {
             lassign $pair a b
