@@ -866,7 +866,7 @@ Each net has a metal2 track in the channel below every tile row where it has ter
 Transistor leaves
 ~~~~~~~~~~~~~~~~~
 
-In ``ota`` every matched pair is split into two units a side in the schematic and drawn as a two-row quad, so that both halves share a centroid on one vertical axis. Each half of the input pair is two 32/3 fingers. The trim pair is two series units of L = 10 um a side, because two parallel fingers of half its 0.75 um width would fall under the kit's smallest width, and LVS merges only parallel devices. The sinks are two 8.5/16 units a side, and the cascode mirror two units a side on each level. A row of one device type sits in one guard ring with dummies at its ends. The script prints the centroid of each half and the strap length of each half of the input pair (190.81 um), the trim pair (56.67 um) and the mirror (147.14 um), and fails when the halves differ by more than 1 %. The output stage stands to the right with Cc, two 27 um MIM units, at its top and Rz beside it.
+In ``ota`` every matched pair is split into two units a side in the schematic and drawn as a two-row quad, so that both halves share a centroid on one vertical axis. Each half of the input pair is two 32/3 fingers. The trim pair is two series units of L = 10 um a side, because two parallel fingers of half its 0.75 um width would fall under the kit's smallest width, and LVS merges only parallel devices. The sinks are two 8.5/16 units a side, and the cascode mirror two units a side on each level. A matched row sits in one guard ring with dummies at its ends. The fold chopper is a row under the sinks and the mirror chopper a row above the mirror, each switch the mirror image of its partner about the same axis, and the NMOS cascodes, four fingers of 16 um a side, are mirror images too. The logic that makes the chopper gates from ``ch`` sits in two rows at the top, and its tracks reach the mirror chopper from above and the fold chopper from below, so that none crosses a strap of a fold or mirror node or of ``vcp``. Every tail copy, second-stage copy and sink copy is a device of its own. The script prints the centroid of each half, the strap length of each half of the input pair (207.76 and 208.56 um), the trim pair (56.67 um), the mirror (217.18 and 217.78 um) and the fold nodes after the chopper (58.33 um), the position of each switch against its partner and the number of crossings of the chopper gates' straps, and fails when halves differ by more than 1 %, a switch is not a mirror image or a gate strap crosses a quiet net. The output stage, 24 single 2/8 PMOS devices and 18 NMOS sink units, stands below Cc, two 27 um MIM units, and Rz.
 
 In ``strongarm`` each input device is two parallel 10/4 fingers on the diagonals of a quad, and the whole cell, its input filters included, is a mirror image about the vertical axis. The script prints the strap lengths of ``outa`` and ``outb`` (50.31 um each), ``set`` and ``reset``, ``cmp`` and ``cmpb``, and fails when a pair differs.
 
@@ -884,7 +884,7 @@ In ``bias_ref`` MN1 sits at the centre of a 3 x 3 array with the eight units of 
 
 .. figure:: ota_layout.png
 
-   ``ota``: the first stage's quads on the left, the output stage and the hatched MIM units of Cc on the right.
+   ``ota``: the chopper logic at the top, the first stage's quads with the mirror chopper above and the fold chopper below them on the left, and the hatched MIM units of Cc above the output stage on the right.
 
 .. figure:: strongarm_layout.png
 
