@@ -200,7 +200,7 @@ The plan was reviewed before any circuit was drawn, again for the cases below ma
    * - C2
      - The OTA's systematic offset lies outside every switch, so chopping leaves it: ``ob`` sat at the NMOS second stage's Vgs and ``oa`` one PMOS Vsg under ``vdd``, and the OTA's fixture read +54, -50 and +112 uV of offset at tt, slow_cold and fast_hot.
      - serious
-     - The second stage is 24 copies of the mirror's 2/8 top unit at its current per copy, with a sink of 18 ``vbn`` units, so ``ob`` sits at ``oa``'s level at balance. The mirror is a true cascode on its own bias ``vcp`` and the NMOS cascodes are 64/4 on fold nodes near 0.25 V, because the cascodes lie outside both choppers.
+     - The second stage is 24 copies of the mirror's 6/4 top unit at its current per copy, with a sink of 18 ``vbn`` units, so ``ob`` sits at ``oa``'s level at balance. The mirror is a true cascode on its own bias ``vcp`` and the NMOS cascodes are 64/4 on fold nodes near 0.25 V, because the cascodes lie outside both choppers.
      - ``fixture_r``, ``fixture_r_temperature`` and ``fixture_r_mismatch`` of the OTA's own configuration (R at most 10 uV), which print V(oa) - V(ob) beside each offset
    * - C3
      - The 20 uV line of the chopped offset had no budget, and 50 ohm of each input-switch difference gives 21 uV alone.

@@ -117,3 +117,6 @@ Self-cascode mirror outside the mirror chopper
 
 Fold nodes too low for the cascodes' mismatch
    A sweep of a 1 mV gate shift over every device of the OTA, on the schematic at tt, found that R moved 21.9 uV per mV of the NMOS cascodes MC1 and MC2 (16/2) and under 0.2 uV per mV of any other device outside the choppers. The cascodes lie outside the fold chopper, and a shift of their Vgs moves the fold node against the sinks, which at 0.16 V of Vds had 56 nS each against the pair's 4.3 uS. The cascode bias is now two ``vbp`` units into a 0.42/16 diode, which lifts the fold nodes to about 0.25 V (7.5 uV per mV), and the cascodes are 64/4 for a quarter of the mismatch. Over 30 samples at tt R now has a sigma of 3.2 uV and reaches 9.1 uV on the schematic.
+
+Second stage out of saturation at the top of the swing
+   The second stage first took copies of the mirror's 2/8 top unit. At 0.075 uA a copy that is moderate inversion, and at ``out`` = 1.5 V, 1.62 V and 85 C, where each copy has 120 mV of Vsd, a copy had 274 nS of output conductance against 1.18 uS of gm, and the fixture's loop gain fell to 70.6 dB (on the extraction, ``signoff sim signoff/ota.toml fixture --corner fast_hot --at vdd=1.62``), under the 86 dB of the earlier OTA there. The mirror's top units and the 24 copies are now 6/4, deeper in weak inversion, with 65 nS a copy at that point, and the loop gain there reads 90.5 dB.

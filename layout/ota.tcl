@@ -23,11 +23,11 @@ set first_stage [subst {
                       {MND2P $p 0.42 0.15 1 gsn chd vdd 0} {MI4P $p 0.42 0.15 1 gsp gsn vdd 0}}}}}
     {mirror_chopper 0 {{vdd {{D $p 2 0.5 1} {MYA $p 2 0.5 1 ya gsp ta 0} {MYD $p 2 0.5 1 ya gxp tb 1}
                              {MYC $p 2 0.5 1 yb gxp ta 0} {MYB $p 2 0.5 1 yb gsp tb 1} {D $p 2 0.5 1}}}} above}
-    {mirror_1 0 {{vdd {{D $p 2 8 1} {ML1A $p 2 8 1 ta oa vdd 0} {ML2A $p 4 1 1 oa vcp ya 0}
-                       {ML4A $p 4 1 1 ob vcp yb 1} {ML3A $p 2 8 1 tb oa vdd 1} {D $p 2 8 1}}}}}
+    {mirror_1 0 {{vdd {{D $p 6 4 1} {ML1A $p 6 4 1 ta oa vdd 0} {ML2A $p 4 1 1 oa vcp ya 0}
+                       {ML4A $p 4 1 1 ob vcp yb 1} {ML3A $p 6 4 1 tb oa vdd 1} {D $p 6 4 1}}}}}
     {mirror_2 1 {{vdd {{MDISA $p 0.42 4 1 oa vdd vdd 0}}}
-                 {vdd {{D $p 2 8 1} {ML3B $p 2 8 1 tb oa vdd 0} {ML4B $p 4 1 1 ob vcp yb 0}
-                       {ML2B $p 4 1 1 oa vcp ya 1} {ML1B $p 2 8 1 ta oa vdd 1} {D $p 2 8 1}}}
+                 {vdd {{D $p 6 4 1} {ML3B $p 6 4 1 tb oa vdd 0} {ML4B $p 4 1 1 ob vcp yb 0}
+                       {ML2B $p 4 1 1 oa vcp ya 1} {ML1B $p 6 4 1 ta oa vdd 1} {D $p 6 4 1}}}
                  {vdd {{MDIS $p 0.42 4 1 ob en vdd 1}}}}}
     {trim_1 0 {{vdd {{D $q 0.75 10 1} {MQ1A $q 0.75 10 1 q1 trimn ttail 1}
                      {MQ2A $q 0.75 10 1 q2 trimp ttail 0} {D $q 0.75 10 1}}}}}
@@ -58,7 +58,7 @@ set output_stage {}
 for {set row 0} {$row < 6} {incr row} {
     set devices {}
     for {set i [expr {4 * $row + 1}]} {$i <= 4 * $row + 4} {incr i} {
-        lappend devices [list MOT$i $p 2 8 1 out ob vdd 0]
+        lappend devices [list MOT$i $p 6 4 1 out ob vdd 0]
     }
     lappend output_stage [list source_[expr {$row + 1}] -1 [list [list vdd $devices]]]
 }

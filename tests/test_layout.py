@@ -230,7 +230,7 @@ def test_ota_copies_are_separate_devices(tmp_path):
         ("01v8", 8.0, 4.0, "vbp", frozenset({"x2", "vdd"})): 2,
         ("01v8", 32.0, 1.0, "vbp", frozenset({"ttail", "x2"})): 2,
         ("01v8", 8.0, 4.0, "vbp", frozenset({"vcn", "vdd"})): 2,
-        ("01v8", 2.0, 8.0, "ob", frozenset({"out", "vdd"})): 24,
+        ("01v8", 6.0, 4.0, "ob", frozenset({"out", "vdd"})): 24,
         ("01v8", 2.0, 8.0, "vbn", frozenset({"out", "vss"})): 18,
         ("01v8", 2.0, 8.0, "vbn", frozenset({"vcp", "vss"})): 3,
     }
