@@ -68,80 +68,15 @@ setplot const
 let corner_temp = {$firstplot}.@rstraight_p[temp]
 let offset_a = vector(3)
 let offset_b = vector(3)
-
-* out near 0.3, 0.9 and 1.5 V, phase A then phase B
 let levels = vector(3)
 let levels[0] = 0.01429
 let levels[1] = 0.04286
 let levels[2] = 0.07143
-let phase = 0
-while phase < 2
-  if phase = 0
-    alter vch dc = 0
-    alter rstraight_p = 1m
-    alter rstraight_n = 1m
-    alter rcrossed_p = 1T
-    alter rcrossed_n = 1T
-  else
-    alter vch dc = $&vhi
-    alter rstraight_p = 1T
-    alter rstraight_n = 1T
-    alter rcrossed_p = 1m
-    alter rcrossed_n = 1m
-  end
-  let index = 0
-  while index < 3
-    alter vin dc = const.levels[index]
-    op
-    let out_v = v(out)
-    let bias_ua = -1e6*i(vsupply)
-    let offset_uv = 1e6*(v(inp) - v(inn))
-    let oa_ob_mv = 1e3*(v(xota.oa) - v(xota.ob))
-    print out_v bias_ua offset_uv oa_ob_mv
-    if const.phase = 0
-      let const.offset_a[const.index] = offset_uv
-    else
-      let const.offset_b[const.index] = offset_uv
-    end
 
-    alter vprobe ac = 1
-    alter iprobe ac = 0
-    ac dec 20 1e-3 100e6
-    set injection = $curplot
-    alter vprobe ac = 0
-    alter iprobe ac = 1
-    ac dec 20 1e-3 100e6
-    let voltage_loop = -{$injection}.ota_out/{$injection}.out
-    let current_loop = i(vprobe)/(i(vprobe) + 1)
-    let loop = (voltage_loop*current_loop - 1)/(voltage_loop + current_loop + 2)
-    let loop_db = db(loop)
-    let loop_deg = 180*cph(loop)/pi
-    meas ac loop_gain_db find loop_db at=1e-3
-    meas ac crossover when loop_db=0
-    meas ac phase_at_crossover find loop_deg at=crossover
-    let pm_deg = 180 + phase_at_crossover
-    let crossover_khz = crossover/1000
-    print crossover_khz pm_deg
-    setplot const
-    let index = index + 1
-  end
-  let phase = phase + 1
-end
-
-* R is what does not turn over with ch: half the sum of the two offsets, each taken as
-* source less feedback node
-setplot const
-let index = 0
-while index < 3
-  let r_uv = (offset_a[index] + offset_b[index])/2
-  let c_uv = (offset_a[index] - offset_b[index])/2
-  let r_magnitude_uv = abs(r_uv)
-  print r_uv c_uv r_magnitude_uv
-  let index = index + 1
-end
-
-* the same at -40 C and 85 C, operating points only
-foreach celsius -40 85
+* at the corner's temperature with the loop gain, then at -40 C and 85 C operating points only;
+* out near 0.3, 0.9 and 1.5 V, phase A then phase B
+let pass = 0
+foreach celsius $&corner_temp -40 85
   option temp=$celsius
   let phase = 0
   while phase < 2
@@ -164,25 +99,62 @@ foreach celsius -40 85
       op
       let offset_uv = 1e6*(v(inp) - v(inn))
       let oa_ob_mv = 1e3*(v(xota.oa) - v(xota.ob))
-      print offset_uv oa_ob_mv
+      if const.pass = 0
+        let out_v = v(out)
+        let bias_ua = -1e6*i(vsupply)
+        print out_v bias_ua offset_uv oa_ob_mv
+      else
+        print offset_uv oa_ob_mv
+      end
       if const.phase = 0
         let const.offset_a[const.index] = offset_uv
       else
         let const.offset_b[const.index] = offset_uv
+      end
+
+      if const.pass = 0
+        alter vprobe ac = 1
+        alter iprobe ac = 0
+        ac dec 20 1e-3 100e6
+        set injection = $curplot
+        alter vprobe ac = 0
+        alter iprobe ac = 1
+        ac dec 20 1e-3 100e6
+        let voltage_loop = -{$injection}.ota_out/{$injection}.out
+        let current_loop = i(vprobe)/(i(vprobe) + 1)
+        let loop = (voltage_loop*current_loop - 1)/(voltage_loop + current_loop + 2)
+        let loop_db = db(loop)
+        let loop_deg = 180*cph(loop)/pi
+        meas ac loop_gain_db find loop_db at=1e-3
+        meas ac crossover when loop_db=0
+        meas ac phase_at_crossover find loop_deg at=crossover
+        let pm_deg = 180 + phase_at_crossover
+        let crossover_khz = crossover/1000
+        print crossover_khz pm_deg
       end
       setplot const
       let index = index + 1
     end
     let phase = phase + 1
   end
+
+  * R is what does not turn over with ch: half the sum of the two offsets, each taken as
+  * source less feedback node
   let index = 0
   while index < 3
-    let r_temp_uv = (offset_a[index] + offset_b[index])/2
-    let r_temp_magnitude_uv = abs(r_temp_uv)
-    let temp_c = $celsius
-    print temp_c r_temp_uv r_temp_magnitude_uv
+    let r_uv = (offset_a[index] + offset_b[index])/2
+    if pass = 0
+      let c_uv = (offset_a[index] - offset_b[index])/2
+      let r_magnitude_uv = abs(r_uv)
+      print r_uv c_uv r_magnitude_uv
+    else
+      let temp_c = $celsius
+      let r_temp_magnitude_uv = abs(r_uv)
+      print temp_c r_uv r_temp_magnitude_uv
+    end
     let index = index + 1
   end
+  let pass = pass + 1
 end
 option temp=$&corner_temp
 .endc
