@@ -49,7 +49,7 @@ Blocks
    * - ``ota``
      - xschem, drawn
      - vdd vss en ch inp inn trimp trimn vbp vbn out
-     - folded-cascode first stage with the trim pair on a mirrored tail, fold and mirror choppers on ``ch``, Miller-compensated PMOS second stage
+     - folded-cascode first stage with the trim pair on a mirrored tail, fold and mirror choppers on ``ch``, PMOS second stage compensated into the NMOS cascode's source
    * - ``input_switch``
      - xschem, drawn
      - vdd vss cal inp inn armp armn nodep noden trackp trackn
@@ -83,7 +83,7 @@ The replica switches carry the series switch resistance into R2 in the ratio of 
 
 The OTA's first stage is a PMOS pair folded into NMOS sinks, NMOS cascodes and a PMOS cascode mirror, all in weak inversion. Two sets of switches can cross its halves: four NMOS switches exchange the fold nodes ``fa`` and ``fb`` between the NMOS cascodes, and four PMOS switches exchange the mirror's top units between its cascodes at ``ya`` and ``yb``. Their gates come from ``ch`` through make-before-break logic inside the cell, so no fold or mirror node floats at an edge. With ``ch`` high the OTA's sign turns over, and the offsets of the pair, the sinks, the mirror's top units and the trim pair turn over with it. In ``snapina`` ``ch`` is tied to ``vss``, so the amplifier runs with the switches straight.
 
-What stays outside the switches is R, the OTA's offset that does not turn over. The second stage is 24 copies of the mirror's 6/4 top unit at the same current per copy, so that at balance ``ob`` sits at the level of the mirror's diode side ``oa`` at every corner and temperature, and the first stage carries no current difference to hold it away. The devices outside the switches (the cascodes of both kinds and the second stage) are sized so that their mismatch moves R by little: the PMOS cascodes keep the top units 0.3 V or more in saturation, and the NMOS cascodes are 64/4 on fold nodes near 0.25 V. The OTA's own fixture measures the offset with ``ch`` low and with ``ch`` high, returning its feedback to the other input while ``ch`` is high, and R is half the sum of the two. R and V(oa) - V(ob) are given under the OTA's own rows in the results table of the README.
+What stays outside the switches is R, the OTA's offset that does not turn over. The second stage is 24 copies of the mirror's 6/4 top unit at the same current per copy, so that at balance ``ob`` sits at the level of the mirror's diode side ``oa`` at every corner and temperature, and the first stage carries no current difference to hold it away. The devices outside the switches (the cascodes of both kinds and the second stage) are sized so that their mismatch moves R by little: the PMOS cascodes keep the top units 0.3 V or more in saturation, and the NMOS cascodes are 64/4 on fold nodes near 0.25 V. The OTA's own fixture measures the offset with ``ch`` low and with ``ch`` high, returning its feedback to the other input while ``ch`` is high, and R is half the sum of the two. Cc and Rz return from ``out`` into ``sb``, the source of the NMOS cascode under ``ob``, rather than into ``ob`` itself, so that the second stage's gates can follow ``vdd`` and supply ripple does not reach ``out``. R and V(oa) - V(ob) are given under the OTA's own rows in the results table of the README.
 
 Pins
 ----
@@ -866,7 +866,7 @@ Each net has a metal2 track in the channel below every tile row where it has ter
 Transistor leaves
 ~~~~~~~~~~~~~~~~~
 
-In ``ota`` every matched pair is split into two units a side in the schematic and drawn as a two-row quad, so that both halves share a centroid on one vertical axis. Each half of the input pair is two 32/3 fingers. The trim pair is two series units of L = 10 um a side, because two parallel fingers of half its 0.75 um width would fall under the kit's smallest width, and LVS merges only parallel devices. The sinks are two 8.5/16 units a side, and the cascode mirror two units a side on each level. A matched row sits in one guard ring with dummies at its ends. The fold chopper is a row under the sinks and the mirror chopper a row above the mirror, each switch the mirror image of its partner about the same axis, and the NMOS cascodes, four fingers of 16 um a side, are mirror images too. The logic that makes the chopper gates from ``ch`` sits in two rows at the top, and its tracks reach the mirror chopper from above and the fold chopper from below, so that none crosses a strap of a fold or mirror node or of ``vcp``. Every tail copy, second-stage copy and sink copy is a device of its own. The script prints the centroid of each half, the strap length of each half of the input pair (207.76 and 208.56 um), the trim pair (56.67 um), the mirror (213.43 and 213.23 um) and the fold nodes after the chopper (58.33 um), the position of each switch against its partner and the number of crossings of the chopper gates' straps, and fails when halves differ by more than 1 %, a switch is not a mirror image or a gate strap crosses a quiet net. The output stage, 24 single 6/4 PMOS devices and 18 NMOS sink units, stands below Cc, two 27 um MIM units, and Rz.
+In ``ota`` every matched pair is split into two units a side in the schematic and drawn as a two-row quad, so that both halves share a centroid on one vertical axis. Each half of the input pair is two 32/3 fingers. The trim pair is two series units of L = 10 um a side, because two parallel fingers of half its 0.75 um width would fall under the kit's smallest width, and LVS merges only parallel devices. The sinks are two 8.5/16 units a side, and the cascode mirror two units a side on each level. A matched row sits in one guard ring with dummies at its ends. The fold chopper is a row under the sinks and the mirror chopper a row above the mirror, each switch the mirror image of its partner about the same axis, and the NMOS cascodes, four fingers of 16 um a side, are mirror images too. The logic that makes the chopper gates from ``ch`` sits in two rows at the top, and its tracks reach the mirror chopper from above and the fold chopper from below, so that none crosses a strap of a fold or mirror node or of ``vcp``. Every tail copy, second-stage copy and sink copy is a device of its own. The script prints the centroid of each half, the strap length of each half of the input pair (207.76 and 208.56 um), the trim pair (56.67 um), the mirror (213.43 and 213.23 um) and the fold nodes after the chopper (58.33 um), the position of each switch against its partner and the number of crossings of the chopper gates' straps, and fails when halves differ by more than 1 %, a switch is not a mirror image or a gate strap crosses a quiet net. The output stage, 24 single 6/4 PMOS devices and 18 NMOS sink units, stands below Cc, two 27 um MIM units, and Rz, whose lower end returns to ``sb`` on a lane of its own.
 
 In ``strongarm`` each input device is two parallel 10/4 fingers on the diagonals of a quad, and the whole cell, its input filters included, is a mirror image about the vertical axis. The script prints the strap lengths of ``outa`` and ``outb`` (50.31 um each), ``set`` and ``reset``, ``cmp`` and ``cmpb``, and fails when a pair differs.
 

@@ -120,3 +120,6 @@ Fold nodes too low for the cascodes' mismatch
 
 Second stage out of saturation at the top of the swing
    The second stage first took copies of the mirror's 2/8 top unit. At 0.075 uA a copy that is moderate inversion, and at ``out`` = 1.5 V, 1.62 V and 85 C, where each copy has 120 mV of Vsd, a copy had 274 nS of output conductance against 1.18 uS of gm, and the fixture's loop gain fell to 70.6 dB (on the extraction, ``signoff sim signoff/ota.toml fixture --corner fast_hot --at vdd=1.62``), under the 86 dB of the earlier OTA there. The mirror's top units and the 24 copies are now 6/4, deeper in weak inversion, with 65 nS a copy at that point, and the loop gain there reads 90.5 dB.
+
+Supply ripple through a Miller capacitor on the PMOS second stage
+   With the PMOS second stage, Cc and Rz still returned to ``ob``. Above the dominant pole the capacitor pins the second stage's gates to ``out`` while their sources move with ``vdd``, so ``out`` followed the supply and only the OTA's own gain at 1 kHz held it back. In the CI run of commit 7e9b6e2 the ``psrr`` bench read 44.6 to 48.9 dB at 1 kHz against 72.3 dB with the NMOS second stage, and a return into the PMOS cascode's source ``yb`` changed nothing (47.0 dB at tt on the schematic), because ``yb`` moves with ``vdd`` too. Cc and Rz now return into the NMOS cascode's source ``sb``, so the compensation current reaches ``ob`` through MC2 and ``ob`` is free to follow ``vdd`` through the second stage's gate capacitance. The bench reads 84.7 dB at 1 kHz at tt on the schematic, and the fixture's phase margin 92.5 degrees. ``sb`` is the cascode source of ``ob`` in both phases of the fold chopper.

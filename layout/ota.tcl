@@ -82,12 +82,12 @@ set lanes {
     {first ch -5.5} {first chb -3.5} {first chd -1.5} {first gxp 1.5} {first gsp 3.5}
     {left gsn 1.0} {left gxn 2.2}
     {edge vss 0.8} {edge vdd 2.0} {edge en 3.2} {edge vbn 4.4}
-    {output vss 0.6} {output ob 1.8} {output out 3.0} {output vdd 4.2} {output vbn 5.4}
+    {output sb -0.6} {output vss 0.6} {output ob 1.8} {output out 3.0} {output vdd 4.2} {output vbn 5.4}
 }
 set pairs {{fa fb} {sa sb} {oa ob} {ta tb} {ya yb} {q1 q2} {inn inp} {trimn trimp}}
 
 # metal4 links from a net's first-stage lane to its output-stage lane, at its track in a row
-set links {{vdd input_2} {ob mirror_2} {vss sinks_2} {vbn sinks_2}}
+set links {{vdd input_2} {ob mirror_2} {sb cascode} {vss sinks_2} {vbn sinks_2}}
 
 # track order in a row
 set net_order {vdd vss tail ttail fa fb sa sb oa ob ta tb ya yb q1 q2 x1 x2 vcn inn inp trimn trimp
@@ -105,7 +105,7 @@ set halves {
     {input_pair {fa inn} {fb inp}}
     {trim_pair {q1 trimn} {q2 trimp}}
     {mirror {ya ta oa.sd oa.lane} {yb tb ob.sd ob.lane}}
-    {fold {sa} {sb}}
+    {fold {sa.sd sa.lane} {sb.sd sb.lane}}
 }
 
 # pairs that must be mirror images about the axis, and the nets that may not meet the switches' gate nets:
@@ -471,7 +471,7 @@ proc draw_ota {} {
     box values [um $rz_x] [um $rz_y] [um $rz_x] [um $rz_y]
     getcell [dict get $rz def] child 0 0
 
-    # z from Rz's upper end to the top plates on metal4; ob from its lower end, its ring to vss and
+    # z from Rz's upper end to the top plates on metal4; sb from its lower end, its ring to vss and
     # out to the bottom plates to their lanes
     lassign [dict get $rz ends] lower upper
     set zx [expr {$rz_x + [lindex $upper 0]}]
@@ -482,7 +482,7 @@ proc draw_ota {} {
     strap m4 z out $zx $zy $px $zy 0.6
     lassign [dict get $rz ring] tx1 - tx2
     set middle [expr {$rz_y + ([lindex $lower 1] + [lindex $upper 1]) / 2}]
-    set ends [list ob [expr {$rz_x + [lindex $lower 0]}] [expr {$rz_y + [lindex $lower 1]}] m2 \
+    set ends [list sb [expr {$rz_x + [lindex $lower 0]}] [expr {$rz_y + [lindex $lower 1]}] m2 \
                   vss [expr {$rz_x + ($tx1 + $tx2) / 2}] $middle m2 out [expr {$cap_left + 0.5}] [expr {$middle + 3.0}] m3]
     foreach {net x y layer} $ends {
         set lane_x [lindex [lsearch -inline -index 0 [block_lanes output] $net] 1]
