@@ -101,8 +101,8 @@ foreach celsius $&corner_temp -40 85
       let oa_ob_mv = 1e3*(v(xota.oa) - v(xota.ob))
       if const.pass = 0
         let out_v = v(out)
-        let bias_ua = -1e6*i(vsupply)
-        print out_v bias_ua offset_uv oa_ob_mv
+        let idd_ua = -1e6*i(vsupply)
+        print out_v idd_ua offset_uv oa_ob_mv
       else
         print offset_uv oa_ob_mv
       end

@@ -429,8 +429,9 @@ proc draw_ota {} {
     start_cell ota
 
     # lanes in um, once the first stage's right edge is known
-    set edge [tcl::mathfunc::max {*}[lmap row $first_stage { lindex [place_row $row 0.0] end 3 }]]
-    set left_edge [tcl::mathfunc::min {*}[lmap row $first_stage { lindex [place_row $row 0.0] 0 2 }]]
+    set placed [lmap row $first_stage { place_row $row 0.0 }]
+    set edge [tcl::mathfunc::max {*}[lmap rings $placed { lindex $rings end 3 }]]
+    set left_edge [tcl::mathfunc::min {*}[lmap rings $placed { lindex $rings 0 2 }]]
     set output_left [expr {$edge + 6.0}]
     set resolved [lmap lane $lanes {
         lassign $lane block net x
