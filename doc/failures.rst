@@ -125,4 +125,4 @@ Supply ripple through a Miller capacitor on the PMOS second stage
    With the PMOS second stage, Cc and Rz still returned to ``ob``. Above the dominant pole the capacitor pins the second stage's gates to ``out`` while their sources move with ``vdd``, so ``out`` followed the supply and only the OTA's own gain at 1 kHz held it back. In the CI run of commit 7e9b6e2 the ``psrr`` bench read 44.6 to 48.9 dB at 1 kHz against 72.3 dB with the NMOS second stage, and a return into the PMOS cascode's source ``yb`` changed nothing (47.0 dB at tt on the schematic), because ``yb`` moves with ``vdd`` too. Cc and Rz now return into the NMOS cascode's source ``sb``, so the compensation current reaches ``ob`` through MC2 and ``ob`` is free to follow ``vdd`` through the second stage's gate capacitance. The bench reads 84.7 dB at 1 kHz at tt on the schematic, and the fixture's phase margin 92.5 degrees. ``sb`` is the cascode source of ``ob`` in both phases of the fold chopper.
 
 CI time after the OTA for chopping
-   The CI run of commit 27f74ed took 35 min 58 s against 28 min 55 s for commit 9486feb, over the 30 minutes aimed at. Its ``top`` runs took 1,140 s to 1,192 s against 842 s to 895 s, and they set the length of the run. The extracted OTA grew from 100 to 148 devices (separate tail, second-stage and sink copies, both switch sets and their logic), 2 % of the kit transistors of ``top``, which accounts for only a few percent under the square law of the subcircuit expansion. Where the rest of the time goes in ``top`` has not been analysed yet, and the run stays within the 120-minute limit of CI.
+   The CI run of commit 27f74ed took 35 min 58 s against 28 min 55 s for commit 9486feb, over the 30 minutes aimed at. Its ``top`` runs took 1,140 s to 1,192 s against 842 s to 895 s, and they set the length of the run. The extracted OTA grew from 100 to 148 devices (separate tail, second-stage and sink copies, both switch sets and their logic), 2 % of the kit transistors of ``top``, which accounts for only a few percent under the square law of the subcircuit expansion. Where the rest of the time goes in ``top`` has not been analysed yet. The CI run of commit f0a8b63, with the same circuit, took 31 min 33 s, so the run's length also varies by a few minutes from one run to the next, and it stays within the 120-minute limit of CI.
