@@ -111,7 +111,7 @@ Pins
      - calibration clock
    * - ``recal``
      - input
-     - a rising edge starts a new calibration with the bias left on; tie low if unused
+     - a rising edge starts a new calibration with the bias left on; it must be high across at least one rising edge of ``clk`` (longer than one period of ``clk``) and low across one before the next request counts; tie low if unused
    * - ``period1``, ``period0``
      - input
      - recalibration period: 00 off, 01, 10 and 11 every 2^10, 2^13 and 2^16 cycles of ``clk``; tie low if unused
@@ -232,7 +232,7 @@ A calibration holds at the temperature where it ran, and the offset moves with t
      - every 2^16 cycles
      - 8.19 s
 
-The counter runs from the release of the reset, so the first request of a period comes on its 2^n-th rising edge of ``clk`` after the release and the next ones every 2^n edges after that. A rising edge of ``recal`` is taken on the second rising edge of ``clk`` after it, and ``recal`` may then stay high for any number of cycles. On that edge ``done`` falls, ``cal`` rises and the trim code returns to 1000_0000. ``out`` must settle at that code before the first decision, so bit 7 keeps both of its cycles here and the sequence of the table above runs from its edge 2 on the next rising edge. ``done`` therefore rises again 17 cycles (2.125 ms at 8 kHz) after it fell, and the latch first fires 1.5 cycles after the restart edge. The ADC must drop the samples taken in between.
+The counter runs from the release of the reset, so the first request of a period comes on its 2^n-th rising edge of ``clk`` after the release and the next ones every 2^n edges after that. ``recal`` is sampled only on rising edges of ``clk``: it must be high across at least one of them, which a pulse longer than one period of ``clk`` (125 us at 8 kHz) always is, and low across one before the next request counts. A shorter pulse that spans no rising edge of ``clk`` is lost. A rising edge of ``recal`` is taken on the third rising edge of ``clk`` after it, and ``recal`` may then stay high for any number of cycles. On that edge ``done`` falls, ``cal`` rises and the trim code returns to 1000_0000. ``out`` must settle at that code before the first decision, so bit 7 keeps both of its cycles here and the sequence of the table above runs from its edge 2 on the next rising edge. ``done`` therefore rises again 17 cycles (2.125 ms at 8 kHz) after it fell, and the latch first fires 1.5 cycles after the restart edge. The ADC must drop the samples taken in between.
 
 A request that arrives while ``done`` is low, in a search or during the cycle in which ``done`` rises, is held and served once, on the first rising edge of ``clk`` at which ``done`` is high. A ``recal`` edge and a count in the same cycle make one request. While ``en`` or ``ready`` is low the synchroniser, the edge register, the held request and the counter are held in reset, and the synchroniser is preset, so a ``recal`` that is already high when the reset is released is not an edge. A part whose ``en`` and ``recal`` are both tied high through the supply ramp therefore makes exactly one calibration.
 
@@ -792,7 +792,7 @@ Offset drift and recalibration period
 
 The calibration nulls the offset at the temperature where it runs, and the offset moves with temperature while the code is held. The ``drift`` bench finds the code at the corner's own temperature with a search in the deck, then holds it while ``option temp`` moves the whole circuit to -40 C and to 85 C, and prints the change of the input-referred offset at each end, signed (the offset there less the offset at the calibration temperature). The method was compared once with decks run wholly at 85 C and at -40 C with the same code (127) held, by ``signoff sim`` of the ``drift`` bench at tt with ``--at temp=85,-40``. Both read the same offsets as the held-code runs to within 1e-6 uV (45.145 uV at 85 C and 125.26 uV at -40 C).
 
-In the CI run of commit 36cdd53 the 30 samples at tt move by -66.5 uV to +143.3 uV at -40 C and by -122.8 uV to +70.8 uV at 85 C. The steeper chord from 27 C to either end is at most 2.14 uV/K, and the largest offset at an end of the range is 244.5 uV, against the 400 uV of the offset row. A part calibrated at 27 C thus stays inside the row over the whole range in those samples, while one calibrated at one end and used at the other can leave it. The worst calibrated offset of the model's 30 samples at tt is 161.2 uV in the same run, so a change of (400 - 161.2) / 2.14 = 111 K between calibrations keeps every one of them inside the row. The recalibration period must therefore satisfy period × slew < 111 K.
+In the CI run of commit f0a8b63 the 30 samples at tt move by -90.3 uV to +161.3 uV at -40 C and by -163.4 uV to +70.8 uV at 85 C, and the steeper chord from 27 C to either end is at most 2.82 uV/K (the drift rows of the characteristics). The offset that the bench's own search leaves at 27 C, plus that change, is at most 242.1 uV in magnitude at an end of the range (sample 2 at -40 C), against the 400 uV of the offset row. No row reports that sum, so it was read from the logs of ``signoff sim`` of the ``drift`` bench's 30 samples at tt at commit 6cabd75, whose changes and chords equal the CI run's to the digits printed. A part calibrated at 27 C thus stays inside the row over the whole range in those samples, while one calibrated at one end and used at the other can leave it. The worst calibrated offset of the model's 30 samples at tt is 150.4 uV (sample 19) in the CI run of commit f0a8b63, so a change of (400 - 150.4) / 2.817 = 88.6 K between calibrations keeps every one of them inside the row. The recalibration period must therefore satisfy period × slew < 88.6 K.
 
 .. list-table:: Largest temperature slew that each period covers at 8 kHz
    :header-rows: 1
@@ -802,30 +802,30 @@ In the CI run of commit 36cdd53 the 30 samples at tt move by -66.5 uV to +143.3 
      - Slew
    * - 01
      - 128 ms
-     - 870 K/s
+     - 692 K/s
    * - 10
      - 1.02 s
-     - 109 K/s
+     - 86.5 K/s
    * - 11
      - 8.19 s
-     - 13.6 K/s
+     - 10.8 K/s
 
 The drift figures are chords from the calibration temperature, so a local slope can be steeper than their mean, and they hold for the tt samples of that run. Each recalibration holds ``done`` low for 2.125 ms, so a shorter period costs samples of the ADC and not accuracy.
 
 Overload recovery
 -----------------
 
-An input beyond about ±45 mV drives ``out`` to a rail. The ``overload`` bench holds +60 mV or -60 mV for 500 us at the calibrated code and returns the input to +10 mV with a 1 us edge. It prints the time until ``out`` stays within 2 mV of the level that the same deck settles to at +10 mV. Once ``out`` leaves the rail the recovery is the closed loop's linear settling, about 6.3 time constants to 2 mV, so it is longest where the bandwidth is lowest. In the CI run of commit 36cdd53 recovery takes 69.9 us to 121.0 us from the top rail and 90.9 us to 143.0 us from the bottom one, the longest at slow_cold, against the line of two clock periods (250 us), so an overload spoils at most the next two samples at 8 kHz. Read from the same runs' waveforms, ``out`` stays within 10 mV of the bottom rail for 19.9 us to 24.2 us after the input crosses back, against 4.6 us to 20.8 us at the top rail, which makes the bottom side slower. Both recovery windows end within 0.5 uV of the settled level at every corner, so there is no slow tail.
+An input beyond about ±45 mV drives ``out`` to a rail. The ``overload`` bench holds +60 mV or -60 mV for 500 us at the calibrated code and returns the input to +10 mV with a 1 us edge. It prints the time until ``out`` stays within 2 mV of the level that the same deck settles to at +10 mV. Once ``out`` leaves the rail the recovery is the closed loop's linear settling, about 6.3 time constants to 2 mV, so it is longest where the bandwidth is lowest. In the CI run of commit f0a8b63 recovery takes 92.9 us to 134.6 us after +60 mV (from the top rail) and 75.4 us to 126.9 us after -60 mV (from the bottom one), the longest at slow_cold (the two recovery rows of the characteristics), against the line of two clock periods (250 us), so an overload spoils at most the next two samples at 8 kHz.
 
 Supply rejection
 ----------------
 
-The ``psrr`` bench measures supply rejection in amplify mode at the calibrated code, referred to the input as the differential gain over the gain from ``vdd``. The DC figure comes from ±10 mV steps of ``vdd`` and of the input, and the 1 kHz figure from small-signal runs from ``vdd`` and from the input. In the CI run of commit 36cdd53 it reads 69.0 dB to 75.6 dB at DC and 68.8 dB to 75.1 dB at 1 kHz over the three corners (72.8 dB and 72.3 dB at tt), so 10 mV of supply ripple at 1 kHz appears as about 2.4 uV at the input at tt. The rows are stretch rows of the project's own with no limit.
+The ``psrr`` bench measures supply rejection in amplify mode at the calibrated code, referred to the input as the differential gain over the gain from ``vdd``. The DC figure comes from ±10 mV steps of ``vdd`` and of the input, and the 1 kHz figure from small-signal runs from ``vdd`` and from the input. In the CI run of commit f0a8b63 it reads 122.4 dB to 127.6 dB at DC and 77.7 dB to 81.4 dB at 1 kHz over the three corners (122.4 dB and 79.3 dB at tt; the two supply-rejection rows of the characteristics), so 10 mV of supply ripple at 1 kHz appears as about 1.1 uV at the input at tt. Both rows are taken without mismatch, so that the two halves of the OTA match exactly, and mismatch lowers the DC figure a great deal: ``signoff sim`` of the ``psrr`` bench's 30 samples at tt at commit 6cabd75, which CI does not run, read 71.1 dB to 105.1 dB at DC and 70.1 dB to 79.6 dB at 1 kHz, where 10 mV of ripple at 1 kHz appears as up to 3.1 uV. The rows are stretch rows of the project's own with no limit.
 
 Curves
 ------
 
-The plots are drawn by ``scripts/plots.py`` from the tt runs of the CI run of commit 36cdd53 that the characteristics name, with every analog leaf extracted. matplotlib is not part of CI, so the plots are redrawn by hand from a whole sign-off run with ``scripts/plots.py build/signoff/snapina/spec --out doc`` in a Python that has it.
+The plots are drawn by ``scripts/plots.py`` from the tt runs of the CI run of commit 27f74ed, whose figures equal those of the CI run of commit f0a8b63, with every analog leaf extracted. matplotlib is not part of CI, so the plots are redrawn by hand from a whole sign-off run with ``scripts/plots.py build/signoff/snapina/spec --out doc`` in a Python that has it.
 
 .. figure:: calibration_tt.png
 

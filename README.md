@@ -37,7 +37,7 @@ In the OTA's own fixture, R is at most 0.99 uV at the three corners and at -40 C
 | `vref` | input | 0.9 V output reference, which also feeds the trim ladder |
 | `en` | input | enable; a rising edge starts the bias and a calibration |
 | `clk` | input | 8 kHz calibration clock |
-| `recal` | input | a rising edge starts a new calibration with the bias left on; tie low if unused |
+| `recal` | input | a rising edge starts a new calibration with the bias left on; it must be high across at least one rising edge of `clk` (longer than one period of `clk`) and low across one before the next request counts; tie low if unused |
 | `period[1:0]` | input | recalibration every 2^10, 2^13 or 2^16 cycles of `clk` (01, 10, 11), off at 00 |
 | `out` | output | vref + 20 (v(inp) − v(inn)) into 20 pF |
 | `done` | output | high while `out` is valid, from the end of a calibration until `en` falls or the next one starts |
