@@ -232,7 +232,7 @@ A calibration holds at the temperature where it ran, and the offset moves with t
      - every 2^16 cycles
      - 8.19 s
 
-The counter runs from the release of the reset, so the first request of a period comes on its 2^n-th rising edge of ``clk`` after the release and the next ones every 2^n edges after that. ``recal`` is sampled only on rising edges of ``clk``: it must be high across at least one of them, which a pulse longer than one period of ``clk`` (125 us at 8 kHz) always is, and low across one before the next request counts. A shorter pulse that spans no rising edge of ``clk`` is lost. A rising edge of ``recal`` is taken on the third rising edge of ``clk`` after it, and ``recal`` may then stay high for any number of cycles. On that edge ``done`` falls, ``cal`` rises and the trim code returns to 1000_0000. ``out`` must settle at that code before the first decision, so bit 7 keeps both of its cycles here and the sequence of the table above runs from its edge 2 on the next rising edge. ``done`` therefore rises again 17 cycles (2.125 ms at 8 kHz) after it fell, and the latch first fires 1.5 cycles after the restart edge. The ADC must drop the samples taken in between.
+The counter runs from the release of the reset, so the first request of a period comes on its 2^n-th rising edge of ``clk`` after the release and the next ones every 2^n edges after that. ``recal`` is sampled only on rising edges of ``clk``: it must be high across at least one of them, which a pulse longer than one period of ``clk`` (125 us at 8 kHz) always is, and low across one before the next request counts. A pulse that spans no rising edge of ``clk`` is lost. A rising edge of ``recal`` is taken on the third rising edge of ``clk`` after it, and ``recal`` may then stay high for any number of cycles. On that edge ``done`` falls, ``cal`` rises and the trim code returns to 1000_0000. ``out`` must settle at that code before the first decision, so bit 7 keeps both of its cycles here and the sequence of the table above runs from its edge 2 on the next rising edge. ``done`` therefore rises again 17 cycles (2.125 ms at 8 kHz) after it fell, and the latch first fires 1.5 cycles after the restart edge. The ADC must drop the samples taken in between.
 
 A request that arrives while ``done`` is low, in a search or during the cycle in which ``done`` rises, is held and served once, on the first rising edge of ``clk`` at which ``done`` is high. A ``recal`` edge and a count in the same cycle make one request. While ``en`` or ``ready`` is low the synchroniser, the edge register, the held request and the counter are held in reset, and the synchroniser is preset, so a ``recal`` that is already high when the reset is released is not an edge. A part whose ``en`` and ``recal`` are both tied high through the supply ramp therefore makes exactly one calibration.
 
